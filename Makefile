@@ -1,0 +1,68 @@
+PDK_ROOT ?= /opt/pdk
+PDK = ihp-sg13g2
+OMP_NUM_THREADS = 1
+export PDK_ROOT PDK OMP_NUM_THREADS
+
+PY = .venv/bin/python
+
+# cell schematics, netlisted as .subckt CELL
+CELLS = aquit_mos_array aquit_mos_array_p aquit_guard_sub aquit_guard_nwell \
+        aquit_lo_stage aquit_lo_buf aquit_lo_tgate
+
+# signoff/NAME.toml
+CONFIGS = primitives lo
+
+# undo_type memory keeps parallel runs from racing on undo files in HOME
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc \
+         --tcl 'set undo_type memory; set top_is_subckt 1'
+
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
+
+.PHONY: all venv gds netlist layout signoff test clean
+.DELETE_ON_ERROR:
+
+all: layout signoff
+
+# python
+venv: .venv/.stamp
+
+.venv/.stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# layout
+gds: venv
+	$(PY) -m aquit.build --out build/gds
+
+# schematics
+netlist: $(NETLISTS)
+
+$(NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SCHEMATICS)
+	@mkdir -p $(HOME)/.xschem build/netlist
+	@rm -f $@
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@grep -Eq '^\.subckt $*( |$$)' $@ || { echo "$@: no .subckt $* written" >&2; rm -f $@; exit 1; }
+
+layout: gds netlist
+
+# PARTIAL and FAIL both fail here; OPEN passes only with every failure in signoff/pending
+signoff: layout
+	@mkdir -p build
+	@failed=; \
+	for name in $(CONFIGS); do \
+	  signoff run signoff/$$name.toml 2>&1 | tee build/signoff-$$name.txt; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.txt | tr -d '\r' | sed 's/[[:space:]]*$$//'); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    *) failed="$$failed $$name" ;; \
+	  esac; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed" >&2; exit 1; fi
+
+test: venv
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build simulations xschem/simulations .pytest_cache

@@ -1,0 +1,1 @@
+"""AQUIT layout primitives for IHP SG13G2."""

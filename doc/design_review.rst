@@ -1,0 +1,182 @@
+Design review findings
+======================
+
+The plan had one review round before any design work started. Three reviewers each
+took one kind of failure and followed it through the whole design: ordinary operation,
+limits and mode changes, and the budgets. They worked by reading, by calculation and with
+stand-in ngspice decks at schematic level without parasitics, and no limit was eased. The
+figures below come from that review, not from runs of this repository, unless a row names
+a run. A step is a step of the order of work in the plan (AQUIT architecture, section
+Order of work).
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 6 8 30 30 26 12
+
+   * - id
+     - severity
+     - failing case
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - DR-1
+     - high
+     - The ring as planned is not current-limited. Frequency grows only as I^0.30 to
+       I^0.45, and at equal current ff_cold is 1.36 to 1.49 times faster than ss_hot.
+       Over the planned span of 8.3 to 14.7 uA, f255 at ss_hot reaches only 0.85 to 0.90
+       of f0 at ff_cold, while the two range rows together need 1.133. The stand-ins gave
+       2.50 GHz at ff_cold code 0 and 2.08 GHz at ss_hot code 255.
+     - Make the ring current-limited, with a small node between each starving source and
+       its switch or with the sources on the output side. Measure the exponent (target
+       0.6 or more) and set I_base and I_unit from the measured f(I) curves. Acceptance
+       at schematic level is f0 at ff_cold of at most 2.20 GHz, f255 at ss_hot of at
+       least 2.60 GHz and a largest systematic step of at most 8 MHz.
+
+       Layout part: the starved-stage generator draws the node between each starving
+       source and its switch as shared diffusion with no contact, at the poly spacing
+       Gat.b (0.18 um). The gate heads hang away from that node and the inner pair of
+       fingers shares one poly bar, so no head widens it. The starving source can be
+       placed on either side of the switch (next to the rail or next to the output).
+     - Step 3: tune bench at schematic level at ff_cold, tt and ss_hot for codes 0, 128
+       and 255, plus the steps from code 0 to 16 at ff_cold. The bench prints the
+       exponent and the spread.
+
+       Layout part (step 1): ``tests/test_cells.py::test_stage_internal_node_uncontacted``
+       and ``test_stage_order_moves_the_starving_gate``, and the cell aquit_lo_stage in
+       ``signoff/lo.toml`` (DRC and LVS).
+     - Layout part done in step 1; frequency figures open (step 3).
+   * - DR-2
+     - high
+     - With the MSB tap halved, f255 at ss_hot drops by only 1.8 to 5.5 % because the
+       curve flattens at high current. The fault passes range_high whenever that row's
+       margin is larger than the drop.
+     - The wider span of DR-1 gives the MSB a larger share of the code-255 current. A
+       second fault entry fails carry_monotonic_mc, where code 127 to 128 drops by about
+       63 LSB. A fault that still escapes stays a listed miss, and the design is not made
+       weaker to expose it.
+     - Step 3: schematic run at ss_hot, code 255, with the MSB tap cut to 64 units.
+       Step 5: both fault entries under signoff.
+     - open
+   * - DR-3
+     - high
+     - A ring started from its DC operating point stays at the balanced point. All nodes
+       sat at 0.61 V for 30 ns at tt code 0 and at ss_hot code 255. At ff_cold the ring
+       started after 4 ns and read about one LSB off.
+     - Each oscillator run begins at an operating point solved with EN low. EN rises at
+       t = 0, and the measurement covers at least 10 periods after a fixed settling time.
+     - Step 3: a unit case at codes 0 and 255 on every corner, in which the short run
+       matches a long run within 0.2 LSB.
+     - open
+   * - DR-4
+     - high
+     - One code needs 13 ns of simulated time, which costs 3 to 4.5 s for the bare ring
+       and 42 to 57 s with the 281 to 612 idle unit devices left unmerged. An lo run has
+       about 1,866 transients, or 29 CPU-hours, against a slot of 20 minutes.
+     - Merge the taps in our own extraction. The kit scales mismatch with 1/sqrt(m W L),
+       which leaves the statistics unchanged. Run all codes in one ngspice session with
+       an adaptive step, start runs of about 6 ns with EN and set OMP_NUM_THREADS=1.
+       Measure the cost on the first extracted netlist. If the full sweep still does not
+       fit, CI runs a stated short form and the full sweep runs outside CI for each
+       release. The faults use the carry bench.
+     - Steps 3, 5 and 6: before the benches are frozen, one code of the tune deck is
+       timed on the extracted aquit_lo and scaled by the number of runs.
+     - open
+   * - DR-5
+     - medium
+     - At 2.36 GHz the ring and masters of the stand-ins draw 119 to 138 uA, against
+       76 uA in the plan. With a buffer chain of 257 uA the total is 395 to 399 uA
+       against the 400 uA row.
+     - Run the masters at about 5 uA with a larger mirror ratio M, and size the buffers
+       for the smallest switched capacitance with which the duty rows still pass. The
+       target is 320 uA.
+     - Step 4: power bench at schematic level.
+     - open
+   * - DR-6
+     - medium
+     - DAC units at 25 nA run in weak inversion, with a sigma of 1.1 to 1.25 % for PMOS
+       of 0.5 to 1 x 20 um. The MSB carry then has a sigma of 0.20 to 0.24 LSB, which
+       leaves 2.1 sigma at ff_cold and about 2 % of parts with a step above 10 MHz. The
+       planned carry Monte Carlo at tt would not show it.
+     - Units at about 0.1 uA with a sigma of at most 0.9 % (PMOS near 1 x 30 um). The
+       carry Monte Carlo rows run at ss_hot and ff_cold.
+     - Step 2: mirror bench with 20 samples. Step 3: carry rows under signoff.
+     - open
+   * - DR-7
+     - medium
+     - If PG is low for less than about 0.69 RC (100 ns at tt), the delayed PG stays
+       high and the read pulse never fires. CODE stays at 0, VALID stays low and the LO
+       sits far below the window.
+     - A switch clears the delay node for as long as PG is low.
+     - Step 7: read bench with PG low for 5 ns and for 50 ns and then high, at ss_cold
+       1.14 V and ff_hot 1.26 V. Code and VALID must be correct within 1 us.
+     - open
+   * - DR-8
+     - medium
+     - At ff_hot and 1.26 V the gate leakage of a MOS capacitor at VDD is 230 nA per pF,
+       and 16 sense PMOS at minimum length add 330 nA. The total comes to 0.8 to 1 uA
+       against the 1 uA row.
+     - The delay capacitor is placed so that its oxide sees no voltage once the read is
+       over. The sense PMOS get L >= 0.5 um, and the always-powered NMOS stay at minimum
+       length. The leakage budget is below 0.5 uA.
+     - Step 7: static current of the read-path schematic at ff_hot and 1.26 V, before
+       layout.
+     - open
+   * - DR-9
+     - medium
+     - When one RD edge both removes the sense current and clocks the comparator, the
+       collapse of the sense nodes (tau 6 to 15 ps) races the latch (50 to 100 ps). Only
+       a few mV (1 to 2 sigma) are left at the comparator over 320 comparisons.
+     - The comparator fires while sense current still flows, and the sources are
+       switched off only once VALID is high.
+     - Step 7: read bench with 40 samples at ss_cold and ff_hot, 1.14 V, repeated with
+       the sources turned off 50 ps earlier.
+     - open
+
+Cases from the second review
+----------------------------
+
+These three cases were found by reading the plan. Nothing was simulated for them, because
+the parts they concern are not built yet. The locked open-items list takes no new rows
+except 'tool:' ones, so each case is carried in the reason of the row of the part it
+concerns.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 6 32 30 18 14
+
+   * - id
+     - failing case
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R2-1
+     - A part trimmed at 27 C can drift out of the 2.313 to 2.403 GHz window between
+       -20 and 85 C. At constant current the ring moves by just under 9 % over
+       temperature, about 210 MHz against a window of 90 MHz. Because the lo_window row
+       picks a fresh code at the temperature of each corner, only the stretch row
+       drift_window would see the drift.
+     - An acceptance condition at schematic level, before layout. The code picked at
+       27 C must keep LO within 2.313 to 2.403 GHz from -20 to 85 C at tt, ss and ff,
+       and the temperature slope of the bias is shaped to meet it.
+     - Step 3: bias and tune bench at schematic level.
+     - Open, not built yet (in ``signoff/pending`` under ``unbuilt:calibration``).
+   * - R2-2
+     - Trial codes cannot reach the oscillator before the links are blown. Intact links
+       read as code 0, so the SAR calibration would have to blow the MSB link to try
+       code 128, and a blown link can never be cleared.
+     - Add a way to override the code in the read path for trials, or state how a
+       tester forces F[7:0]. The trim bench runs the calibration through that path.
+     - Steps 7 and 9.
+     - Open, not built yet (in ``signoff/pending`` under ``unbuilt:cell/aquit_fuse``).
+   * - R2-3
+     - No row or bench checks that LO and LOB are complementary. A skew of 60 ps between
+       I2 and the transmission gate at ss_hot would leave both outputs high together,
+       and low together, for 28 % of the 424 ps period while every duty row passes.
+     - For every corner the tune bench reports the LO-to-LOB skew at the rising and the
+       falling edge. Our own tests hold it to a stated limit at schematic level and after
+       extraction.
+     - Step 4: output chain.
+     - Open, not built yet (in ``signoff/pending`` under ``unbuilt:cell/aquit_lo``).
+
+A row changes its status only when the test or run it names exists and passes, and the
+row then names the run that made each of its figures.

@@ -1,0 +1,55 @@
+# AQUIT
+
+AQUIT is a layout primitive library for IHP SG13G2 and two blocks drawn with it for a
+2.4 GHz OOK wake-up receiver. The first block is the mixer LO, a current-starved ring
+oscillator that is trimmed once with an 8-bit code. The second is the rsil fuse read path
+that holds that code and hands it to the oscillator at power-up.
+
+Every cell is drawn by our own Python on klayout.db, from device generators up through
+primitives to the blocks, and no kit PCell or kit macro is placed. Schematics are drawn in
+xschem with the kit's symbols, simulated in ngspice with the kit's models, and the layouts
+are judged by `signoff run` against the locked specification tables in `signoff/`.
+
+## Building and checking
+
+    make         # every layout and netlist from source, then signoff run on every configuration
+    make test    # pytest
+
+`make` creates `.venv` from `requirements.txt` on its first run. The layouts land in
+`build/gds`, the cell netlists in `build/netlist`, and each sign-off log in
+`build/signoff-NAME.txt`. CI runs `.ci/run` on a clean clone, which does the same and
+prints `signoff/pending` at the end.
+
+The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure is a row of `signoff/pending`, and the build accepts it.
+Any other verdict fails the build.
+
+## Tools
+
+The versions are those of the machine the project is built on.
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45 | simulation with the kit's PSP models |
+| KLayout | 0.30.8 (`klayout`), 0.30.12 (Python module `klayout` from PyPI) | drawing, the kit's DRC deck, own checks |
+| xschem | 3.4.7 | schematics, netlists |
+| Magic | 8.3.629 | extraction for LVS |
+| Netgen | 1.5.321 | LVS |
+| Python | 3.11.7 | generators, benches, tests |
+| signoff | 1.6c | DRC, LVS, extraction and specification checks |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
+The Python packages (NumPy, SciPy, pytest, KLayout, Matplotlib) are pinned in
+`requirements.txt` and all come from PyPI.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `aquit/` | Python package: layout rules, device generators, primitives, cells, build |
+| `xschem/` | schematics, symbols and testbenches, with `xschemrc` |
+| `signoff/` | sign-off configurations, the locked `NAME.limits.toml` tables, `pending` |
+| `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere, `faults/` the planted-fault patches |
+| `doc/` | design notes and datasheets |
+| `runs/` | short reports of named runs |
+| `build/` | generated, not committed |
