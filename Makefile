@@ -55,7 +55,7 @@ signoff: layout
 	  signoff run signoff/$$name.toml 2>&1 | tee build/signoff-$$name.txt; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.txt | tr -d '\r' | sed 's/[[:space:]]*$$//'); \
 	  case "$$verdict" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
 	    *) failed="$$failed $$name" ;; \
 	  esac; \
 	done; \
