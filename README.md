@@ -36,7 +36,7 @@ The versions are those of the machine the project is built on.
 | Magic | 8.3.629 | extraction for LVS |
 | Netgen | 1.5.321 | LVS |
 | Python | 3.11.7 | generators, benches, tests |
-| signoff | 1.6c | DRC, LVS, extraction and specification checks |
+| signoff | 1.6c | the sign-off command installed on the machine (not part of this repository): DRC, LVS, extraction and the specification's rows; its last line is the verdict |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
 The Python packages (NumPy, SciPy, pytest, KLayout, Matplotlib) are pinned in
