@@ -7,7 +7,10 @@ PY = .venv/bin/python
 
 # cell schematics, netlisted as .subckt CELL
 CELLS = aquit_mos_array aquit_mos_array_p aquit_guard_sub aquit_guard_nwell \
-        aquit_lo_stage aquit_lo_buf aquit_lo_tgate
+        aquit_mirror_array aquit_pair aquit_lo_stage aquit_lo_buf aquit_lo_tgate
+
+# testbenches, netlisted as plain decks
+BENCHES = tb_mirror tb_pair
 
 # signoff/NAME.toml
 CONFIGS = primitives lo
@@ -16,7 +19,10 @@ CONFIGS = primitives lo
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc \
          --tcl 'set undo_type memory; set top_is_subckt 1'
 
+XSCHEM_BENCH = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+BENCH_NETLISTS = $(BENCHES:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
 .PHONY: all venv gds netlist layout signoff test clean
@@ -37,13 +43,19 @@ gds: venv
 	$(PY) -m aquit.build --out build/gds
 
 # schematics
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BENCH_NETLISTS)
 
 $(NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SCHEMATICS)
 	@mkdir -p $(HOME)/.xschem build/netlist
 	@rm -f $@
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -Eq '^\.subckt $*( |$$)' $@ || { echo "$@: no .subckt $* written" >&2; rm -f $@; exit 1; }
+
+$(BENCH_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SCHEMATICS)
+	@mkdir -p $(HOME)/.xschem build/netlist
+	@rm -f $@
+	$(XSCHEM_BENCH) -o build/netlist -N $*.spice $<
+	@grep -q '^\.endc' $@ || { echo "$@: no control block written" >&2; rm -f $@; exit 1; }
 
 layout: gds netlist
 

@@ -1,7 +1,7 @@
 """Test cells of the primitive library and the first oscillator cells."""
 
 from .draw import Canvas
-from .primitives import (RAIL, RAIL_PITCH, VIA, finger_array, guard_ring, interdigitate,
+from .primitives import (RAIL_PITCH, TIE, VIA, finger_array, guard_ring, interdigitate,
                          ring_arms, starved_stack)
 from .tech import load
 
@@ -9,84 +9,144 @@ RING_GAP = 1800   # NWell edge to the p+ ring: clear of the nBuLay grown under a
 TRACK = 290       # Metal3 track joining one net's rails
 
 
+class Group:
+    """Rows of finger arrays stacked inside one guard ring, with tie bars across the ring."""
+
+    def __init__(self, block, kind, net, bottom, tie_every):
+        self.block, self.kind, self.net = block, kind, net
+        self.arrays = []
+        self.ties = []
+        self.tie_every = tie_every
+        grow = block.tech.nm("NW.e") if kind == "nwell" else block.tech.nm("pSD.c1")
+        self.floor = bottom + grow + TIE       # inner edge of the ring's lower arm
+        self.inner = self.outer = None
+
+    def row(self, device, w, l, regions, gates, dummy_gate, heads=None):
+        tech = self.block.tech
+        if self.tie_every and self.arrays and len(self.arrays) % self.tie_every == 0:
+            self.ties.append(self.floor)
+            self.floor += TIE
+        # draw once on a scratch canvas to learn the keep box, then at its height
+        probe = finger_array(Canvas(tech, "probe"), device, w, l, regions, gates, dummy_gate,
+                             0, 0, heads)
+        y0 = tech.snap_up(self.floor - probe.keep[1])
+        array = finger_array(self.block.canvas, device, w, l, regions, gates, dummy_gate,
+                             0, y0, heads)
+        self.arrays.append(array)
+        self.floor = array.keep[3]
+        return array
+
+    def close(self):
+        if not self.arrays:
+            raise ValueError("a guard ring needs at least one row inside")
+        canvas = self.block.canvas
+        keeps = [array.keep for array in self.arrays]
+        self.inner = (min(k[0] for k in keeps), keeps[0][1], max(k[2] for k in keeps), self.floor)
+        self.outer = guard_ring(canvas, self.kind, self.inner, self.net)
+        # tie bars join both arms, so that no device sits far from a tie (LU.a, LU.b)
+        for y in self.ties:
+            tie_bar(canvas, self.kind, self.inner[0], self.inner[2], y)
+        return self.outer
+
+
 class Block:
-    """Finger arrays in guard rings, stacked upwards, with their rails joined on Metal3."""
+    """Guard-ring groups of finger arrays, stacked upwards, with their rails joined on Metal3."""
 
     def __init__(self, name, kit="ihp-sg13g2"):
         self.canvas = Canvas(load(kit), name)
         self.tech = self.canvas.tech
-        self.arrays = []      # (array, ring kind, ring net, inner box, outer box)
+        self.groups = []
         self.top = None
 
-    def add(self, device, w, l, regions, gates, dummy_gate, ring, ring_net, heads=None):
-        array = finger_array(self.canvas, device, w, l, regions, gates, dummy_gate, 0, 0, heads)
-        if self.top is not None:
-            # shift is not possible on a flat canvas, so the array is redrawn higher up
-            raise RuntimeError("add arrays through add_above")
-        return self._ring(array, ring, ring_net)
+    def group(self, kind, net, tie_every=None):
+        if self.groups and self.groups[-1].outer is None:
+            self.groups[-1].close()
+        bottom = 0 if self.top is None else self.top + RING_GAP
+        group = Group(self, kind, net, bottom, tie_every)
+        self.groups.append(group)
+        return group
 
-    def _ring(self, array, ring, ring_net):
-        outer = guard_ring(self.canvas, ring, array.keep, ring_net)
-        self.arrays.append((array, ring, ring_net, array.keep, outer))
-        self.top = outer[3]
+    def add(self, device, w, l, regions, gates, dummy_gate, ring, ring_net, heads=None):
+        """One array in a ring of its own, above whatever is drawn already."""
+        group = self.group(ring, ring_net)
+        array = group.row(device, w, l, regions, gates, dummy_gate, heads)
+        self.top = group.close()[3]
         return array
 
-    def add_above(self, device, w, l, regions, gates, dummy_gate, ring, ring_net, heads=None):
-        """Place the next array so that its ring clears the one below."""
-        if self.top is None:
-            return self.add(device, w, l, regions, gates, dummy_gate, ring, ring_net, heads)
-        # draw once off to the side to learn the keep box, then at the right height
-        probe = Canvas(self.tech, "probe")
-        trial = finger_array(probe, device, w, l, regions, gates, dummy_gate, 0, 0, heads)
-        below = trial.keep[1] - 300 - (self.tech.nm("NW.e") if ring == "nwell" else
-                                       self.tech.nm("pSD.c1"))
-        y0 = self.tech.snap_up(self.top + RING_GAP - below)
-        array = finger_array(self.canvas, device, w, l, regions, gates, dummy_gate, 0, y0, heads)
-        return self._ring(array, ring, ring_net)
+    add_above = add
 
     def finish(self, ports):
         """Rails across the rings, Via1 onto each ring of the same net, Metal3 tracks, port labels."""
-        canvas, tech = self.canvas, self.tech
-        left = min(entry[4][0] for entry in self.arrays)
-        right = max(entry[4][2] for entry in self.arrays)
-        count = {}
-        for array, *_ in self.arrays:
-            for net in array.rails:
-                count[net] = count.get(net, 0) + 1
-        shared = [net for net in count if count[net] > 1]
+        canvas = self.canvas
+        if self.groups and self.groups[-1].outer is None:
+            self.top = self.groups[-1].close()[3]
+        right = max(group.outer[2] for group in self.groups)
+
+        # a ring joins the rails of its own net; any other rail is an island of its own
+        islands = {}
+        for number, group in enumerate(self.groups):
+            for array in group.arrays:
+                for net, rails in array.rails.items():
+                    for rail in rails:
+                        key = ("ring", number) if net == group.net else ("rail", rail)
+                        islands.setdefault(net, set()).add(key)
+        shared = [net for net in islands if len(islands[net]) > 1]
         tracks = {net: right + 300 + index * RAIL_PITCH for index, net in enumerate(shared)}
 
         spans = {}
-        for array, ring, ring_net, inner, outer in self.arrays:
-            arm_left, arm_right = ring_arms(inner)
-            for net, rails in array.rails.items():
-                for y1, y2 in rails:
-                    end = tracks[net] + TRACK if net in tracks else right
-                    canvas.box("Metal2", left, y1, end, y2)
-                    spans.setdefault(net, []).append((y1, y2))
-                    if net == ring_net:
-                        for x in (arm_left, arm_right):
-                            _via(canvas, "Via1", x, (y1 + y2) // 2)
+        for group in self.groups:
+            arm_left, arm_right = ring_arms(group.inner)
+            for array in group.arrays:
+                for net, rails in array.rails.items():
+                    ring = net == group.net
+                    x1 = group.outer[0] if ring else array.x_span[0] - 300
+                    x2 = group.outer[2] if ring else array.x_span[1] + 300
                     if net in tracks:
-                        _via(canvas, "Via2", tracks[net] + TRACK // 2, (y1 + y2) // 2)
+                        x2 = tracks[net] + TRACK
+                    for y1, y2 in rails:
+                        canvas.box("Metal2", x1, y1, x2, y2)
+                        spans.setdefault(net, []).append((x1, y1, y2))
+                        if ring:
+                            for x in (arm_left, arm_right):
+                                _via(canvas, "Via1", x, (y1 + y2) // 2)
+                        if net in tracks:
+                            _via(canvas, "Via2", tracks[net] + TRACK // 2, (y1 + y2) // 2)
         for net, x in tracks.items():
-            low = min(y1 for y1, _ in spans[net])
-            high = max(y2 for _, y2 in spans[net])
+            low = min(y1 for _, y1, _ in spans[net])
+            high = max(y2 for _, _, y2 in spans[net])
             canvas.box("Metal3", x, low, x + TRACK, high)
 
         for net in ports:
             if net in spans:
-                y1, y2 = spans[net][0]
-                canvas.port(net, "Metal2", left, y1, left + 500, y2)
+                x1, y1, y2 = spans[net][0]
+                canvas.port(net, "Metal2", x1, y1, x1 + 500, y2)
                 continue
-            for array, ring, ring_net, inner, outer in self.arrays:
-                if ring_net == net:
-                    x = ring_arms(inner)[0]
-                    canvas.port(net, "Metal1", x - 150, inner[1], x + 150, inner[1] + 300)
+            for group in self.groups:
+                if group.net == net:
+                    x = ring_arms(group.inner)[0]
+                    y = group.inner[1]
+                    canvas.port(net, "Metal1", x - 150, y, x + 150, y + 300)
                     break
             else:
                 raise ValueError(f"port {net} is on no rail or ring of {canvas.name}")
         return canvas
+
+
+def tie_bar(canvas, kind, x1, x2, y):
+    """A tie strip across a ring, from arm to arm, with a row of contacts."""
+    tech = canvas.tech
+    canvas.box("Activ", x1, y, x2, y + TIE)
+    canvas.box("Metal1", x1, y, x2, y + TIE)
+    cnt, space, edge = tech.nm("Cnt.a"), tech.nm("Cnt.b"), tech.nm("Cnt.c")
+    low, high = x1 + space - edge, x2 - space + edge
+    count = (high - low + space) // (cnt + space)
+    start = low + tech.snap_down((high - low - (count * (cnt + space) - space)) // 2)
+    for index in range(count):
+        x = start + index * (cnt + space)
+        canvas.box("Cont", x, y + edge, x + cnt, y + edge + cnt)
+    if kind == "sub":
+        grow = tech.nm("pSD.c1")
+        canvas.box("pSD", x1, y - grow, x2, y + TIE + grow)
 
 
 def _via(canvas, layer, x, y):
@@ -147,11 +207,120 @@ def lo_tgate(kit="ihp-sg13g2", wn=0.5, wp=1.0, l=0.13):
                          ["A", "Y", "VDD", "VSS"], kit)
 
 
+def centroid_slots(rows, columns, counts):
+    """Common-centroid assignment of pair slots on a grid: {(row, column): name}.
+
+    counts maps names to numbers of pairs, in the order in which they take the slots nearest
+    the centre. Each name with an even count gets slots in point-symmetric couples, so its
+    centroid is the grid's centre; names with odd counts share couples two by two.
+    """
+    if rows < 1 or columns < 1:
+        raise ValueError("the grid needs at least one row and one column")
+    total = sum(counts.values())
+    if total > rows * columns - (rows * columns) % 2:
+        raise ValueError(f"{total} pairs do not fit a {rows} x {columns} grid")
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) % 2:
+        raise ValueError(f"an odd number of names with odd counts: {odd}")
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    couples = []
+    for row in range(rows):
+        for column in range(columns):
+            mirror = (rows - 1 - row, columns - 1 - column)
+            # the centre of an odd grid mirrors onto itself and is left to a filler
+            if (row, column) < mirror:
+                distance = (row - centre[0]) ** 2 + (column - centre[1]) ** 2
+                couples.append((distance, (row, column), mirror))
+    couples.sort()
+    slots = {}
+    queue = iter(couples)
+    for first, second in zip(odd[0::2], odd[1::2]):
+        _, a, b = next(queue)
+        slots[a], slots[b] = first, second
+    for name, count in counts.items():
+        for _ in range(count // 2):
+            _, a, b = next(queue)
+            slots[a] = slots[b] = name
+    return slots
+
+
+def mirror_array(kit="ihp-sg13g2", bits=8, reference=8, base=0, w=1.0, l=30.0,
+                 pairs_per_row=6, switch_w=1.0, switch_l=0.13, tie_every=4,
+                 name="aquit_mirror_array"):
+    """Binary-weighted PMOS mirror: unit pairs on a common-centroid grid inside a ring of
+    dummy units, taps joined at the right edge, and one steering pair a tap."""
+    for value, what in ((bits, "bits"), (reference, "reference"), (base, "base"),
+                        (pairs_per_row, "pairs_per_row"), (tie_every, "tie_every")):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ValueError(f"{what} must be a whole number, not {value!r}")
+    if not 1 <= bits <= 8:
+        raise ValueError(f"bits must be 1 to 8, not {bits}")
+    if reference < 2 or reference % 2 or base < 0 or base % 2:
+        raise ValueError("reference and base units come in pairs, with at least one reference pair")
+    if pairs_per_row < 1 or tie_every < 1:
+        raise ValueError("pairs_per_row and tie_every must be at least 1")
+
+    # pairs of units that share a drain; tap 0 pairs its unit with a dummy
+    counts = {"T0": 1}
+    counts.update({f"T{bit}": 2 ** (bit - 1) for bit in range(1, bits)})
+    counts["REF"] = reference // 2
+    if base:
+        counts["BASE"] = base // 2
+    counts = dict(sorted(counts.items(), key=lambda item: item[1]))
+    if len([n for n, c in counts.items() if c % 2]) % 2:
+        counts["FILL"] = counts.get("FILL", 0) + 1
+    total = sum(counts.values())
+    rows = -(-total // pairs_per_row)
+    if rows * pairs_per_row % 2 and total % 2 == 0:
+        rows += 1
+    slots = centroid_slots(rows, pairs_per_row, counts)
+
+    drains = {"REF": "VG", "BASE": "OUT", "FILL": "VDD"}
+    block = Block(name, kit)
+    group = block.group("nwell", "VDD", tie_every)
+    dummy_row = (["VDD"] * (2 * pairs_per_row + 1), ["VDD"] * (2 * pairs_per_row))
+    group.row("sg13_lv_pmos", w, l, *dummy_row, "VDD")
+    for row in range(rows):
+        regions, gates = ["VDD"], []
+        for column in range(pairs_per_row):
+            kind = slots.get((row, column), "FILL")
+            regions += [drains.get(kind, kind), "VDD"]
+            if kind == "T0":
+                gates += ["VG", "VDD"]
+            elif kind == "FILL":
+                gates += ["VDD", "VDD"]
+            else:
+                gates += ["VG", "VG"]
+        group.row("sg13_lv_pmos", w, l, regions, gates, "VDD")
+    group.row("sg13_lv_pmos", w, l, *dummy_row, "VDD")
+
+    # steering: OUT | T | DUMP | T | OUT ..., each tap between its two switches
+    regions, gates = ["OUT"], []
+    for order, bit in enumerate(reversed(range(bits))):
+        far = "DUMP" if order % 2 == 0 else "OUT"
+        regions += [f"T{bit}", far]
+        near = ["BN", "B"] if order % 2 == 0 else ["B", "BN"]
+        gates += [f"{near[0]}{bit}", f"{near[1]}{bit}"]
+    group.row("sg13_lv_pmos", switch_w, switch_l, regions, gates, "VDD")
+
+    ports = ["VDD", "VG", "OUT", "DUMP"] + [f"B{bit}" for bit in range(bits)]
+    ports += [f"BN{bit}" for bit in range(bits)]
+    return block.finish(ports)
+
+
+def _pair():
+    # pair.py builds on Block, so it is imported late
+    from . import pair
+    return pair
+
+
 CELLS = {
     "aquit_mos_array": lambda kit: mos_array(kit, "sg13_lv_nmos"),
     "aquit_mos_array_p": lambda kit: mos_array(kit, "sg13_lv_pmos"),
     "aquit_guard_sub": lambda kit: guard(kit, "sub"),
     "aquit_guard_nwell": lambda kit: guard(kit, "nwell"),
+    "aquit_mirror_array": lambda kit: mirror_array(kit),
+    "aquit_pair": lambda kit: _pair().matched_pair(kit=kit),
     "aquit_lo_stage": lambda kit: lo_stage(kit),
     "aquit_lo_buf": lambda kit: lo_buf(kit),
     "aquit_lo_tgate": lambda kit: lo_tgate(kit),

@@ -99,8 +99,11 @@ Order of work).
        planned carry Monte Carlo at tt would not show it.
      - Units at about 0.1 uA with a sigma of at most 0.9 % (PMOS near 1 x 30 um). The
        carry Monte Carlo rows run at ss_hot and ff_cold.
-     - Step 2: mirror bench with 20 samples. Step 3: carry rows under signoff.
-     - open
+     - Step 2: mirror bench with 20 samples (run primitives-2026-12-21). Step 3: carry
+       rows under signoff.
+     - Mirror part met: the extracted array with 1 x 30 um units gives a smallest DNL of
+       -0.171 LSB over 20 samples at tt, with a sigma of 0.041 LSB (run
+       primitives-2026-12-21). Carry rows open (step 3).
    * - DR-7
      - medium
      - If PG is low for less than about 0.69 RC (100 ns at tt), the delayed PG stays

@@ -86,3 +86,52 @@ def test_build_unknown_cell_fails(tmp_path):
 def test_bad_stage_order_fails():
     with pytest.raises(ValueError):
         cells.lo_stage(order="middle")
+
+
+def centroid(slots, name):
+    places = [place for place, owner in slots.items() if owner == name]
+    return (sum(r for r, _ in places) / len(places), sum(c for _, c in places) / len(places))
+
+
+def test_centroid_slots_share_the_centre():
+    counts = {"T0": 1, "T1": 1, "T2": 2, "REF": 4, "T3": 4, "T4": 8}
+    slots = cells.centroid_slots(4, 5, counts)
+    assert sorted(slots.values()).count("T4") == 8
+    for name in ("T2", "REF", "T3", "T4"):
+        assert centroid(slots, name) == pytest.approx((1.5, 2.0))
+    # the two single pairs take one point-symmetric couple
+    (a,), (b,) = ([p for p, n in slots.items() if n == name] for name in ("T0", "T1"))
+    assert (a[0] + b[0], a[1] + b[1]) == (3, 4)
+
+
+@pytest.mark.parametrize("rows,columns,counts", [(2, 2, {"A": 6}), (0, 3, {"A": 2}),
+                                                  (3, 3, {"A": 1, "B": 2, "C": 1, "D": 1})])
+def test_centroid_slots_bad_input(rows, columns, counts):
+    with pytest.raises(ValueError):
+        cells.centroid_slots(rows, columns, counts)
+
+
+def test_mirror_array_units():
+    found = summary(cells.mirror_array(bits=3, reference=2, pairs_per_row=2))["gates"]
+    units = [gate for gate in found if gate[2] == 30.0]
+    # pairs: T0 (with its partner), T1, two of T2, one reference and a filler for the odd
+    # names, so 6 pairs in 3 rows; two dummy rows of 2 pairs; an end dummy on all 5 rows
+    assert len(units) == 6 * 2 + 2 * 2 * 2 + 5 * 2
+    switches = [gate for gate in found if gate[2] == 0.13]
+    assert len(switches) == 2 * 3 + 2
+
+
+@pytest.mark.parametrize("kwargs", [dict(bits=0), dict(bits=9), dict(reference=3),
+                                    dict(reference=0), dict(base=1), dict(bits=2.5),
+                                    dict(pairs_per_row=0), dict(l=0.135), dict(kit="nokit")])
+def test_mirror_array_bad_input(kwargs):
+    with pytest.raises((ValueError, UnknownKit)):
+        cells.mirror_array(**kwargs)
+
+
+def test_centroid_slots_odd_grid_leaves_the_centre():
+    slots = cells.centroid_slots(3, 3, {"A": 4, "B": 4})
+    assert (1, 1) not in slots
+    assert centroid(slots, "A") == centroid(slots, "B") == pytest.approx((1.0, 1.0))
+    with pytest.raises(ValueError):
+        cells.centroid_slots(3, 3, {"A": 4, "B": 6})
