@@ -21,17 +21,17 @@ class Group:
         self.floor = bottom + grow + TIE       # inner edge of the ring's lower arm
         self.inner = self.outer = None
 
-    def row(self, device, w, l, regions, gates, dummy_gate, heads=None):
+    def row(self, device, w, l, regions, gates, dummy_gate, heads=None, widths=None):
         tech = self.block.tech
         if self.tie_every and self.arrays and len(self.arrays) % self.tie_every == 0:
             self.ties.append(self.floor)
             self.floor += TIE
         # draw once on a scratch canvas to learn the keep box, then at its height
         probe = finger_array(Canvas(tech, "probe"), device, w, l, regions, gates, dummy_gate,
-                             0, 0, heads)
+                             0, 0, heads, widths)
         y0 = tech.snap_up(self.floor - probe.keep[1])
         array = finger_array(self.block.canvas, device, w, l, regions, gates, dummy_gate,
-                             0, y0, heads)
+                             0, y0, heads, widths)
         self.arrays.append(array)
         self.floor = array.keep[3]
         return array
@@ -66,10 +66,11 @@ class Block:
         self.groups.append(group)
         return group
 
-    def add(self, device, w, l, regions, gates, dummy_gate, ring, ring_net, heads=None):
+    def add(self, device, w, l, regions, gates, dummy_gate, ring, ring_net, heads=None,
+            widths=None):
         """One array in a ring of its own, above whatever is drawn already."""
         group = self.group(ring, ring_net)
-        array = group.row(device, w, l, regions, gates, dummy_gate, heads)
+        array = group.row(device, w, l, regions, gates, dummy_gate, heads, widths)
         self.top = group.close()[3]
         return array
 
@@ -176,34 +177,50 @@ def guard(kit="ihp-sg13g2", kind="sub"):
 
 
 def inverter_pair(name, nmos, pmos, ports, kit="ihp-sg13g2"):
-    """NMOS array in a p+ ring below a PMOS array in an n-well ring."""
+    """NMOS array in a p+ ring below a PMOS array in an n-well ring.
+
+    nmos and pmos are keyword arguments of finger_array: w, l, regions, gates and
+    optionally heads and widths."""
     block = Block(name, kit)
-    nmos, pmos = tuple(nmos) + (None,) * (5 - len(nmos)), tuple(pmos) + (None,) * (5 - len(pmos))
-    block.add("sg13_lv_nmos", *nmos[:4], "VSS", "sub", "VSS", nmos[4])
-    block.add_above("sg13_lv_pmos", *pmos[:4], "VDD", "nwell", "VDD", pmos[4])
+    block.add("sg13_lv_nmos", dummy_gate="VSS", ring="sub", ring_net="VSS", **nmos)
+    block.add("sg13_lv_pmos", dummy_gate="VDD", ring="nwell", ring_net="VDD", **pmos)
     return block.finish(ports)
 
 
-def lo_stage(kit="ihp-sg13g2", order="rail", wn=0.5, wp=1.0, l=0.13):
-    """Current-starved inverter stage, two series stacks a side."""
-    n_regions, n_gates, heads = starved_stack("VSS", "OUT", "VBN", "IN", order)
-    p_regions, p_gates, heads = starved_stack("VDD", "OUT", "VBP", "IN", order)
-    return inverter_pair("aquit_lo_stage", (wn, l, n_regions, n_gates, heads),
-                         (wp, l, p_regions, p_gates, heads),
-                         ["IN", "OUT", "VBP", "VBN", "VDD", "VSS"], kit)
+def lo_stage(kit="ihp-sg13g2", order="rail", wn=(2.0, 0.5), wp=(4.0, 1.0), l=0.13):
+    """Current-starved inverter stage, two series stacks a side.
+
+    wn and wp are the widths of the starving source and of the switch of one stack; the
+    source is wider so that it stays in saturation at a small overdrive."""
+    sides = []
+    for rail, bias, (starve, switch) in (("VSS", "VBN", wn), ("VDD", "VBP", wp)):
+        regions, gates, heads = starved_stack(rail, "OUT", bias, "IN", order)
+        widths = [starve if gate == bias else switch for gate in gates]
+        sides.append(dict(w=max(starve, switch), l=l, regions=regions, gates=gates,
+                          heads=heads, widths=widths))
+    return inverter_pair("aquit_lo_stage", *sides, ["IN", "OUT", "VBP", "VBN", "VDD", "VSS"], kit)
+
+
+def lo_inv(kit="ihp-sg13g2", wn=0.3, wp=0.6, l=0.13):
+    """Small inverter: I1 and the dummy loads on the other ring nodes."""
+    return inverter_pair("aquit_lo_inv", dict(w=wn, l=l, regions=["VSS", "OUT"], gates=["IN"]),
+                         dict(w=wp, l=l, regions=["VDD", "OUT"], gates=["IN"]),
+                         ["IN", "OUT", "VDD", "VSS"], kit)
 
 
 def lo_buf(kit="ihp-sg13g2", wn=0.5, wp=1.0, l=0.13):
     """Buffer inverter, two fingers a side."""
-    return inverter_pair("aquit_lo_buf", (wn, l, ["VSS", "OUT", "VSS"], ["IN", "IN"]),
-                         (wp, l, ["VDD", "OUT", "VDD"], ["IN", "IN"]),
+    return inverter_pair("aquit_lo_buf",
+                         dict(w=wn, l=l, regions=["VSS", "OUT", "VSS"], gates=["IN", "IN"]),
+                         dict(w=wp, l=l, regions=["VDD", "OUT", "VDD"], gates=["IN", "IN"]),
                          ["IN", "OUT", "VDD", "VSS"], kit)
 
 
 def lo_tgate(kit="ihp-sg13g2", wn=0.5, wp=1.0, l=0.13):
     """Always-on transmission gate, two fingers a side."""
-    return inverter_pair("aquit_lo_tgate", (wn, l, ["A", "Y", "A"], ["VDD", "VDD"]),
-                         (wp, l, ["A", "Y", "A"], ["VSS", "VSS"]),
+    return inverter_pair("aquit_lo_tgate",
+                         dict(w=wn, l=l, regions=["A", "Y", "A"], gates=["VDD", "VDD"]),
+                         dict(w=wp, l=l, regions=["A", "Y", "A"], gates=["VSS", "VSS"]),
                          ["A", "Y", "VDD", "VSS"], kit)
 
 
@@ -242,6 +259,22 @@ def centroid_slots(rows, columns, counts):
             _, a, b = next(queue)
             slots[a] = slots[b] = name
     return slots
+
+
+def steering_width(bit, unit=1.0):
+    """Steering switches widen with their tap above tap 4, so every tap drops alike."""
+    return max(unit, unit * 2 ** bit / 16)
+
+
+def steering_groups(bits, unit=1.0):
+    """Taps from the MSB down, in runs of equal switch width."""
+    groups = []
+    for bit in reversed(range(bits)):
+        if groups and steering_width(groups[-1][-1], unit) == steering_width(bit, unit):
+            groups[-1].append(bit)
+        else:
+            groups.append([bit])
+    return groups
 
 
 def mirror_array(kit="ihp-sg13g2", bits=8, reference=8, base=0, w=1.0, l=30.0,
@@ -294,14 +327,17 @@ def mirror_array(kit="ihp-sg13g2", bits=8, reference=8, base=0, w=1.0, l=30.0,
         group.row("sg13_lv_pmos", w, l, regions, gates, "VDD")
     group.row("sg13_lv_pmos", w, l, *dummy_row, "VDD")
 
-    # steering: OUT | T | DUMP | T | OUT ..., each tap between its two switches
-    regions, gates = ["OUT"], []
-    for order, bit in enumerate(reversed(range(bits))):
-        far = "DUMP" if order % 2 == 0 else "OUT"
-        regions += [f"T{bit}", far]
-        near = ["BN", "B"] if order % 2 == 0 else ["B", "BN"]
-        gates += [f"{near[0]}{bit}", f"{near[1]}{bit}"]
-    group.row("sg13_lv_pmos", switch_w, switch_l, regions, gates, "VDD")
+    # steering: OUT | T | DUMP | T | OUT ..., each tap between its two switches, one strip
+    # for each run of taps whose switches have the same width
+    for taps in steering_groups(bits, switch_w):
+        regions, gates = ["OUT"], []
+        for order, bit in enumerate(taps):
+            far = "DUMP" if order % 2 == 0 else "OUT"
+            regions += [f"T{bit}", far]
+            near = ["BN", "B"] if order % 2 == 0 else ["B", "BN"]
+            gates += [f"{near[0]}{bit}", f"{near[1]}{bit}"]
+        group.row("sg13_lv_pmos", steering_width(taps[0], switch_w), switch_l, regions, gates,
+                  "VDD")
 
     ports = ["VDD", "VG", "OUT", "DUMP"] + [f"B{bit}" for bit in range(bits)]
     ports += [f"BN{bit}" for bit in range(bits)]
@@ -320,8 +356,10 @@ CELLS = {
     "aquit_guard_sub": lambda kit: guard(kit, "sub"),
     "aquit_guard_nwell": lambda kit: guard(kit, "nwell"),
     "aquit_mirror_array": lambda kit: mirror_array(kit),
+    "aquit_lo_dac": lambda kit: mirror_array(kit, base=176, name="aquit_lo_dac"),
     "aquit_pair": lambda kit: _pair().matched_pair(kit=kit),
     "aquit_lo_stage": lambda kit: lo_stage(kit),
     "aquit_lo_buf": lambda kit: lo_buf(kit),
     "aquit_lo_tgate": lambda kit: lo_tgate(kit),
+    "aquit_lo_inv": lambda kit: lo_inv(kit),
 }

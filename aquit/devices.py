@@ -13,10 +13,12 @@ HEADS = ("centre", "left", "right", "join", "joined")
 @dataclass(frozen=True)
 class Finger:
     """One gate. head places its contact head: centred, hanging left or right of the finger,
-    or "join" to the next finger (marked "joined") by a poly bar with one contact between them."""
+    or "join" to the next finger (marked "joined") by a poly bar with one contact between them.
+    w, where given, overrides the strip's width for this finger."""
     gate: str
     l: float
     head: str = "centre"
+    w: float = None
 
 
 @dataclass
@@ -28,7 +30,7 @@ class Strip:
     finger_x: list            # left and right edge of each gate
     region_x: list            # left and right edge of each source/drain region
     active: tuple
-    contact_rows: list        # (y1, y2) of each contact row in a contacted region
+    contact_rows: dict        # region index -> (y1, y2) of each contact row
     pad_y: tuple              # Metal1 pad around the gate contacts
     gate_contacts: list       # (x centre, gate net) of each gate contact
 
@@ -36,9 +38,10 @@ class Strip:
         x1, x2 = self.finger_x[index]
         return (x1 + x2) // 2
 
-    @property
-    def strip_y(self):
-        return self.contact_rows[0][0] - 50, self.contact_rows[-1][1] + 50
+    def strip_y(self, index):
+        """Metal1 over the contacts of a contacted region."""
+        rows = self.contact_rows[index]
+        return rows[0][0] - 50, rows[-1][1] + 50
 
 
 def _length_nm(tech, value, what, minimum, step):
@@ -94,11 +97,23 @@ def mos_strip(canvas, device, w, fingers, regions, x0=0, y0=0):
     cnt_act, cnt_gate = tech.nm("Cnt.c"), tech.nm("Cnt.f")
     poly_space = tech.nm("Gat.b")
     w_nm = _length_nm(tech, w, "w", cnt + 2 * cnt_act, tech.grid_nm)
+    widths_nm = [w_nm if f.w is None else _length_nm(tech, f.w, "w", cnt + 2 * cnt_act,
+                                                      tech.grid_nm) for f in fingers]
     l_min = tech.nm(tech.device(device)["l_min"])
     lengths = [_length_nm(tech, f.l, "l", l_min, 2 * tech.grid_nm) for f in fingers]
     hangs = [_overhangs(f, length) for f, length in zip(fingers, lengths)]
 
+    # region heights follow the fingers; only an uncontacted node may step between widths
+    heights = []
+    for index, net in enumerate(regions):
+        beside = [widths_nm[i] for i in (index - 1, index) if 0 <= i < len(fingers)]
+        if net is not None and len(set(beside)) > 1:
+            raise ValueError(f"contacted region {index} ({net}) lies between fingers of "
+                             f"different widths; only an uncontacted node may step")
+        heights.append(max(beside))
+
     # region widths: contacts clear of the gates (Cnt.f), heads clear of each other (Gat.b)
+    step_width = tech.nm("Act.c") + tech.nm("Gat.d")
     widths = []
     for index, net in enumerate(regions):
         if index in (0, len(regions) - 1):
@@ -109,6 +124,9 @@ def mos_strip(canvas, device, w, fingers, regions, x0=0, y0=0):
         width = poly_space + heads
         if net is not None:
             width = max(width, 2 * cnt_gate + cnt)
+        elif widths_nm[index - 1] != widths_nm[index]:
+            # the wide side keeps Act.c of diffusion, the step stays Gat.d off the narrow gate
+            width = max(width, step_width)
         widths.append(tech.snap_up(width))
 
     finger_x, region_x = [], []
@@ -119,17 +137,36 @@ def mos_strip(canvas, device, w, fingers, regions, x0=0, y0=0):
         if index < len(lengths):
             finger_x.append((x, x + lengths[index]))
             x += lengths[index]
-    active = (x0, y0, x, y0 + w_nm)
-    canvas.box("Activ", *active)
+    active = (x0, y0, x, y0 + max(widths_nm))
+    for index, (x1, x2) in enumerate(region_x):
+        left = widths_nm[index - 1] if index > 0 else None
+        right = widths_nm[index] if index < len(fingers) else None
+        if left is not None and right is not None and left != right:
+            low, high = sorted((left, right))
+            canvas.box("Activ", x1, y0, x2, y0 + low)
+            gap = tech.nm("Gat.d")
+            if left > right:
+                canvas.box("Activ", x1, y0, x2 - gap, y0 + high)
+            else:
+                canvas.box("Activ", x1 + gap, y0, x2, y0 + high)
+        else:
+            canvas.box("Activ", x1, y0, x2, y0 + heights[index])
+    for (x1, x2), width in zip(finger_x, widths_nm):
+        canvas.box("Activ", x1, y0, x2, y0 + width)
 
-    # contact rows, centred across the width
-    rows = (w_nm - 2 * cnt_act + cnt_space) // (cnt + cnt_space)
-    span = rows * cnt + (rows - 1) * cnt_space
-    y = y0 + tech.snap_down((w_nm - span) // 2)
-    contact_rows = []
-    for _ in range(rows):
-        contact_rows.append((y, y + cnt))
-        y += cnt + cnt_space
+    # contact rows of each contacted region, centred across its height
+    contact_rows = {}
+    for index, net in enumerate(regions):
+        if net is None:
+            continue
+        height = heights[index]
+        rows = (height - 2 * cnt_act + cnt_space) // (cnt + cnt_space)
+        span = rows * cnt + (rows - 1) * cnt_space
+        y = y0 + tech.snap_down((height - span) // 2)
+        contact_rows[index] = []
+        for _ in range(rows):
+            contact_rows[index].append((y, y + cnt))
+            y += cnt + cnt_space
     strip = Strip(device, w_nm, list(fingers), list(regions), finger_x, region_x, active,
                   contact_rows, (0, 0), [])
 
@@ -137,14 +174,15 @@ def mos_strip(canvas, device, w, fingers, regions, x0=0, y0=0):
         if net is None:
             continue
         centre = contacted_centre(strip, index, tech)
-        for ry1, ry2 in contact_rows:
+        for ry1, ry2 in contact_rows[index]:
             canvas.box("Cont", centre - cnt // 2, ry1, centre + cnt // 2, ry2)
-        sy1, sy2 = strip.strip_y
+        sy1, sy2 = strip.strip_y(index)
         canvas.box("Metal1", centre - STRIP // 2, sy1, centre + STRIP // 2, sy2)
 
     # gate fingers, their heads above the strip, Metal1 pads clear of the source/drain strips
     margin = (HEAD - cnt) // 2
-    contact_y = max(y0 + w_nm + tech.nm("Cnt.e"), strip.strip_y[1] + tech.nm("M1.b") + margin)
+    strip_top = max(strip.strip_y(index)[1] for index in contact_rows)
+    contact_y = max(active[3] + tech.nm("Cnt.e"), strip_top + tech.nm("M1.b") + margin)
     contact_y = tech.snap_up(contact_y)
     pad_y = (contact_y - margin, contact_y + cnt + margin)
     strip.pad_y = pad_y

@@ -1,7 +1,9 @@
-"""Figures from ngspice results: DAC linearity and offset statistics."""
+"""Figures from ngspice results: DAC linearity, offset statistics, oscillator frequency and steps."""
 
 import math
+import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -101,3 +103,165 @@ def offset_sigma(values):
     if values.size < 2:
         raise MeasureError(f"{values.size} offsets are too few for a sigma")
     return float(np.std(values, ddof=1)), float(np.mean(values))
+
+
+# oscillator waveforms
+def _number(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what} is not a number: {error}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} is not finite")
+    return value
+
+
+def _count(value, what, least=1):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise MeasureError(f"{what} must be a whole number of at least {least}, not {value!r}")
+    return int(value)
+
+
+def _waveform(t, v):
+    t = _finite(t, "times")
+    v = _finite(v, "values")
+    if t.size != v.size:
+        raise MeasureError(f"{t.size} times against {v.size} values")
+    if t.size < 2:
+        raise MeasureError(f"{t.size} samples are too few for a waveform")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level on the given edge, interpolated linearly between samples."""
+    t, v = _waveform(t, v)
+    level = _number(level, "level")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+
+    # a sample exactly at the level counts as high, so rises and falls alternate
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    before, after = v[index], v[index + 1]
+    return t[index] + (level - before) * (t[index + 1] - t[index]) / (after - before)
+
+
+def _after(t, v, level, start, edge, periods):
+    periods = _count(periods, "periods")
+    start = _number(start, "start")
+    found = crossings(t, v, level, edge)
+    found = found[found > start]
+    if found.size < periods + 1:
+        raise MeasureError(f"{found.size} {edge} crossings of {level:g} after {start:g} s, "
+                           f"{periods} periods need {periods + 1}")
+    return found[:periods + 1]
+
+
+def frequency(t, v, level, start, periods=10, edge="rise"):
+    """(mean frequency, (longest - shortest period) / mean period), from the first crossing after start."""
+    found = _after(t, v, level, start, edge, periods)
+    lengths = np.diff(found)
+    mean = lengths.mean()
+    return float(1 / mean), float((lengths.max() - lengths.min()) / mean)
+
+
+def duty(t, v, level, start, periods=10):
+    """High time over period in percent, averaged over periods from the first rise after start."""
+    rises = _after(t, v, level, start, "rise", periods)
+    falls = crossings(t, v, level, "fall")
+    high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+    return float(100 * np.mean(high / np.diff(rises)))
+
+
+def fft_frequency(t, v, start):
+    """Frequency of the spectral peak after start, from a Hann-windowed, zero-padded FFT."""
+    t, v = _waveform(t, v)
+    start = _number(start, "start")
+    begin = max(start, t[0])
+    inside = int(np.count_nonzero(t > begin))
+    if inside < 4:
+        raise MeasureError(f"{inside} samples after {start:g} s are too few for a spectrum")
+    span = t[-1] - begin
+
+    # uniform grid
+    count = max(inside, 4096)
+    grid = np.linspace(begin, t[-1], count)
+    samples = np.interp(grid, t, v)
+    if np.ptp(samples) == 0:
+        raise MeasureError(f"waveform is flat after {start:g} s")
+    samples = (samples - samples.mean()) * np.hanning(count)
+
+    # spectrum, 16 times zero padded
+    size = 1 << int(math.ceil(math.log2(16 * count)))
+    spectrum = np.abs(np.fft.rfft(samples, size))
+    peak = 1 + int(np.argmax(spectrum[1:-1]))
+    if not np.all(spectrum[peak - 1:peak + 2] > 0):
+        raise MeasureError("spectral peak has an empty neighbour")
+
+    # parabola through the log magnitudes
+    below, top, above = np.log(spectrum[peak - 1:peak + 2])
+    offset = 0.5 * (below - above) / (below - 2 * top + above)
+    found = (peak + offset) / (size * (grid[1] - grid[0]))
+
+    # The Hann main lobe is two bins wide on each side, so a peak within three
+    # cycles of the window blends with DC and is refused.
+    if found * span < 3:
+        raise MeasureError(f"{found * span:.3g} cycles after {start:g} s are too few for a spectrum")
+    return float(found)
+
+
+# tuning codes
+def steps(codes, f):
+    """(min step, max step, code of min, code of max) over codes one apart; a step belongs to its upper code."""
+    codes = _finite(codes, "codes")
+    f = _finite(f, "frequencies")
+    if codes.size != f.size:
+        raise MeasureError(f"{codes.size} codes against {f.size} frequencies")
+    if not np.all(codes == np.round(codes)):
+        raise MeasureError("codes are not whole numbers")
+    if not np.all(np.diff(codes) > 0):
+        raise MeasureError("codes are not strictly increasing")
+
+    # pairs of neighbouring codes only; a short form skips codes
+    lower = np.flatnonzero(np.diff(codes) == 1)
+    if lower.size == 0:
+        raise MeasureError("no two codes differ by one")
+    rise = f[lower + 1] - f[lower]
+    least, most = lower[np.argmin(rise)], lower[np.argmax(rise)]
+    return float(rise.min()), float(rise.max()), int(codes[least + 1]), int(codes[most + 1])
+
+
+def carry_codes(bits=8):
+    """Both sides of the major carry of each bit above the LSB: 1, 2, 3, 4, 7, 8, ... 127, 128 for 8 bits."""
+    bits = _count(bits, "bits", 2)
+    return sorted({code for k in range(1, bits) for code in (2**k - 1, 2**k)})
+
+
+def short_form_codes(bits=8):
+    """Codes 0 to 16, both sides of the major carries and of every multiple of 16, and the top 16 codes."""
+    bits = _count(bits, "bits", 2)
+    top = 2**bits - 1
+    found = set(range(17)) | set(carry_codes(bits)) | set(range(top - 15, top + 1))
+    for k in range(4, bits):
+        for multiple in range(2**k, top + 1, 2**k):
+            found |= {multiple - 1, multiple}
+    return sorted(code for code in found if 0 <= code <= top)
+
+
+def post(name, figures):
+    """Entry of a bench's post script: figures(folder) -> {name: value}, printed as signoff
+    reads them. Nothing is printed on stdout when any figure cannot be made."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        found = figures(folder)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in found.items():
+        print(f"{figure} = {value:.9g}")
+    return 0

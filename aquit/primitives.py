@@ -54,19 +54,24 @@ def starved_stack(rail, output, starve_gate, switch_gate, order="rail"):
     return [rail, None, output, None, rail], gates, ["left", "join", "joined", "right"]
 
 
-def finger_array(canvas, device, w, l, regions, gates, dummy_gate, x0=0, y0=0, heads=None):
-    """A strip with a tied-off dummy at each end, gate rails above and source/drain rails below."""
+def finger_array(canvas, device, w, l, regions, gates, dummy_gate, x0=0, y0=0, heads=None,
+                 widths=None):
+    """A strip with a tied-off dummy at each end, gate rails above and source/drain rails below.
+
+    widths, where given, sets each finger's own width; a dummy takes its neighbour's."""
     tech = canvas.tech
     if len(gates) + 1 != len(regions):
         raise ValueError(f"{len(gates)} gates need {len(gates) + 1} regions, got {len(regions)}")
     lengths = l if isinstance(l, (list, tuple)) else [l] * len(gates)
     heads = heads or ["centre"] * len(gates)
-    if len(lengths) != len(gates) or len(heads) != len(gates):
-        raise ValueError("one length and one head per finger")
+    widths = widths or [None] * len(gates)
+    if len(lengths) != len(gates) or len(heads) != len(gates) or len(widths) != len(gates):
+        raise ValueError("one length, one head and one width per finger")
     # dummy heads hang outwards, clear of the first and last contacted region
-    fingers = [Finger(dummy_gate, lengths[0], "left")]
-    fingers += [Finger(gate, length, head) for gate, length, head in zip(gates, lengths, heads)]
-    fingers += [Finger(dummy_gate, lengths[-1], "right")]
+    fingers = [Finger(dummy_gate, lengths[0], "left", widths[0])]
+    fingers += [Finger(gate, length, head, width)
+                for gate, length, head, width in zip(gates, lengths, heads, widths)]
+    fingers += [Finger(dummy_gate, lengths[-1], "right", widths[-1])]
     regions = [regions[0]] + list(regions) + [regions[-1]]
     strip = mos_strip(canvas, device, w, fingers, regions, x0, y0)
     array = Array(strip)
@@ -97,7 +102,7 @@ def finger_array(canvas, device, w, l, regions, gates, dummy_gate, x0=0, y0=0, h
             continue
         centre = contacted_centre(strip, index, tech)
         y1, y2 = bottom[net]
-        canvas.box("Metal1", centre - STRIP // 2, y1, centre + STRIP // 2, strip.strip_y[1])
+        canvas.box("Metal1", centre - STRIP // 2, y1, centre + STRIP // 2, strip.strip_y(index)[1])
         _via(canvas, "Via1", centre, (y1 + y2) // 2)
 
     array.x_span = (strip.active[0], strip.active[2])

@@ -1,6 +1,5 @@
 """Mirror array DNL and INL from the currents that the mirror bench writes, one per code."""
 
-import os
 import pathlib
 import sys
 
@@ -8,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from aquit.measure import MeasureError, dnl, inl, lsb, magnitude, read_wrdata  # noqa: E402
+from aquit.measure import MeasureError, post, dnl, inl, lsb, magnitude, read_wrdata  # noqa: E402
 
 CODES = 256
 
@@ -29,18 +28,5 @@ def figures(folder):
             "lsb_na": lsb(currents) * 1e9}
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
-    try:
-        found = figures(folder)
-    except MeasureError as error:
-        print(f"mirror_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in found.items():
-        print(f"{name} = {value:.9g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post("mirror_post", figures))

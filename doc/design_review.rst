@@ -33,18 +33,24 @@ Order of work).
        least 2.60 GHz and a largest systematic step of at most 8 MHz.
 
        Layout part: the starved-stage generator draws the node between each starving
-       source and its switch as shared diffusion with no contact, at the poly spacing
-       Gat.b (0.18 um). The gate heads hang away from that node and the inner pair of
-       fingers shares one poly bar, so no head widens it. The starving source can be
-       placed on either side of the switch (next to the rail or next to the output).
-     - Step 3: tune bench at schematic level at ff_cold, tt and ss_hot for codes 0, 128
-       and 255, plus the steps from code 0 to 16 at ff_cold. The bench prints the
-       exponent and the spread.
+       source and its switch as shared diffusion with no contact. The gate heads hang
+       away from it and the inner pair of fingers shares one poly bar, so no head widens
+       it: it is Gat.b (0.18 um) long where source and switch are equally wide, and
+       0.30 um (Act.c plus Gat.d) where the wider source steps down to the switch. The
+       starving source can be placed on either side of the switch.
+     - Step 3: the ring study (run ring-study-2026-12-21) measures the exponent and the
+       spread on a stand-in ring; the tune bench on the aquit_lo schematic holds the
+       acceptance conditions at all five corners (run lo-2026-12-21).
 
        Layout part (step 1): ``tests/test_cells.py::test_stage_internal_node_uncontacted``
        and ``test_stage_order_moves_the_starving_gate``, and the cell aquit_lo_stage in
        ``signoff/lo.toml`` (DRC and LVS).
-     - Layout part done in step 1; frequency figures open (step 3).
+     - Met at schematic level (run lo-2026-12-21): f at code 0 at ff_cold 2.155 GHz,
+       f at code 255 at ss_hot 2.823 GHz, largest step 7.91 MHz. The exponent stays at
+       0.53 to 0.61 from 80 to 160 uA but falls to 0.33 to 0.44 above, so the target
+       a >= 0.6 holds only at the low end; the plan closes through wide sources, long
+       masters and a current ratio of 2.45 (see the oscillator notes). Layout rows open
+       (step 5).
    * - DR-2
      - high
      - With the MSB tap halved, f255 at ss_hot drops by only 1.8 to 5.5 % because the
@@ -56,7 +62,10 @@ Order of work).
        weaker to expose it.
      - Step 3: schematic run at ss_hot, code 255, with the MSB tap cut to 64 units.
        Step 5: both fault entries under signoff.
-     - open
+     - Schematic check done (run msb-halved-2026-12-21): f at code 255 at ss_hot falls
+       from 2.823 to 2.712 GHz, still above 2.55 GHz, so the range_high entry would escape
+       and will be a listed miss. The step into code 128 becomes -265 MHz, which the
+       monotonic and carry rows catch. Fault entries open (step 5).
    * - DR-3
      - high
      - A ring started from its DC operating point stays at the balanced point. All nodes
@@ -66,7 +75,8 @@ Order of work).
        t = 0, and the measurement covers at least 10 periods after a fixed settling time.
      - Step 3: a unit case at codes 0 and 255 on every corner, in which the short run
        matches a long run within 0.2 LSB.
-     - open
+     - Met at schematic level by ``tests/test_lo_settle.py`` with 10 ns of settling;
+       5 ns read about one LSB high at ss_hot. To be repeated on the extracted netlist.
    * - DR-4
      - high
      - One code needs 13 ns of simulated time, which costs 3 to 4.5 s for the bare ring
@@ -80,7 +90,12 @@ Order of work).
        release. The faults use the carry bench.
      - Steps 3, 5 and 6: before the benches are frozen, one code of the tune deck is
        timed on the extracted aquit_lo and scaled by the number of runs.
-     - open
+     - Schematic part done: one code costs about 3.5 CPU-seconds with grouped taps, a
+       fixed 10 ps step and one thread (``set num_threads=1``, since ngspice ignores
+       OMP_NUM_THREADS). The full sweep is about 15 CPU-minutes a corner, so CI runs the
+       short form and the full sweep is the bench tune_full outside CI. The premise that
+       merging leaves the statistics unchanged is wrong for this kit (finding P-1).
+       Extracted timing open (steps 5 and 6).
    * - DR-5
      - medium
      - At 2.36 GHz the ring and masters of the stand-ins draw 119 to 138 uA, against
@@ -90,7 +105,10 @@ Order of work).
        for the smallest switched capacitance with which the duty rows still pass. The
        target is 320 uA.
      - Step 4: power bench at schematic level.
-     - open
+     - Open. The DAC's 0.1 uA units (DR-6) fix its span at 25 uA and the frequency plan
+       needs a base of 17 uA, so the master carrying the DAC output runs at 17 to 42 uA
+       and the second master copies it; masters near 5 uA are not reachable without
+       smaller units. The power bench (step 4) decides whether the 400 uA row holds.
    * - DR-6
      - medium
      - DAC units at 25 nA run in weak inversion, with a sigma of 1.1 to 1.25 % for PMOS
@@ -135,6 +153,42 @@ Order of work).
        the sources turned off 50 ps earlier.
      - open
 
+Findings of our own work
+------------------------
+
+.. list-table:: Findings made while building the blocks
+   :header-rows: 1
+   :widths: 6 8 30 30 26 12
+
+   * - id
+     - severity
+     - failing case
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - P-1
+     - high
+     - The kit scales Vt and mobility mismatch with 1/sqrt(m W L) but draws one width and
+       one length error (4 nm and 2 nm) for a whole instance. A tap merged into one
+       instance of m = 128 units therefore shares one width error of 0.4 %, where the
+       layout's 128 units draw their own. With merged taps the carry bench at ff_cold gave
+       MSB carry steps from 1.7 to 11.6 MHz over 10 samples, about ten times the spread the
+       mirror bench measures on the extracted array.
+     - The DAC schematics keep taps in instances of at most 8 units, which leaves a shared
+       width error at most sqrt(8) times the layout's. Our own extraction (step 6) must not
+       merge taps further than that.
+     - Carry bench under signoff (run lo-2026-12-21); mirror bench on the extracted array
+       (run primitives-2026-12-21).
+     - Fixed in the schematics; open for the own extraction (step 6).
+   * - P-2
+     - medium
+     - The master diode holds OUT at 0.89 V at ss_hot. With equal 1 um steering switches
+       the MSB tap's switch, carrying 128 times the LSB's current, dropped enough to push
+       its units towards triode, and the 127 to 128 step at ss_hot was -2.08 MHz.
+     - Steering switches widen with their tap: 1 um up to tap 4, then 2, 4 and 8 um.
+     - Tune bench at every corner (run lo-2026-12-21); LVS of aquit_lo_dac.
+     - Fixed.
+
 Cases from the second review
 ----------------------------
 
@@ -161,8 +215,12 @@ concerns.
      - An acceptance condition at schematic level, before layout. The code picked at
        27 C must keep LO within 2.313 to 2.403 GHz from -20 to 85 C at tt, ss and ff,
        and the temperature slope of the bias is shaped to meet it.
-     - Step 3: bias and tune bench at schematic level.
-     - Open, not built yet (in ``signoff/pending`` under ``unbuilt:calibration``).
+     - Step 3: bias and tune bench at schematic level. A first look on the stand-in ring
+       at a constant 200 uA (run ring-study-2026-12-21, ``--drift 200``): +3.2 % from -20
+       to 85 C at tt, so a 27 C trim moves by -40 and +36 MHz, inside the window but with
+       almost no room. The plan's "just under 9 %" does not hold for this ring.
+     - Still open: the full schematic has not been run over temperature (in
+       ``signoff/pending`` under ``unbuilt:calibration``).
    * - R2-2
      - Trial codes cannot reach the oscillator before the links are blown. Intact links
        read as code 0, so the SAR calibration would have to blow the MSB link to try

@@ -65,7 +65,14 @@ whose gate is on VDD. A dummy row above and below and a dummy unit at each row e
 ring of dummies. Eight diode-connected units form the reference (VG), so the bench feeds
 0.8 uA. Each tap leaves the array on a Metal3 track at the right-hand edge and goes to its
 steering pair, which sends the tap's current to OUT when its bit is high (BN low) and to
-DUMP otherwise, so the units never turn off.
+DUMP otherwise, so the units never turn off. The switches widen with their tap above tap 4
+(2, 4 and 8 um for taps 5, 6 and 7), so that every tap drops the same voltage across its
+switch; taps with equal switches share one strip.
+
+The schematic keeps the units of a tap in instances of at most 8 (kit devices with m). The
+kit draws one width and length error for a whole instance, so a tap merged into a single
+instance would share one error over all its units, where every unit of the layout draws its
+own; LVS merges the layout's parallel units, so the groups still match.
 
 .. list-table:: Ports of aquit_mirror_array
    :header-rows: 1

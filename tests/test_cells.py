@@ -26,8 +26,9 @@ def islands(canvas):
 def test_stage_internal_node_uncontacted(order):
     stage = cells.lo_stage(order=order)
     bare = [width for width, count in islands(stage) if count == 0]
-    # one node between each starving source and its switch, two stacks a side, at Gat.b
-    assert bare == [180] * 4
+    # one node between each starving source and its switch, two stacks a side; the wider
+    # source keeps Act.c of diffusion and the step stays Gat.d off the switch gate
+    assert bare == [230 + 70] * 4
 
 
 @pytest.mark.parametrize("order,outer,inner", [("rail", "VBN", "IN"), ("output", "IN", "VBN")])

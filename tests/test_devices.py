@@ -17,7 +17,7 @@ def test_contacts_on_every_region_and_gate():
     canvas, strip = devices.mos("sg13_lv_nmos", 1.0, 0.13, fingers=2)
     contacts = canvas.region("Cont").count()
     # three rows in a 1 um strip, three regions, and one on each gate
-    assert len(strip.contact_rows) == 3
+    assert [len(rows) for rows in strip.contact_rows.values()] == [3, 3, 3]
     assert contacts == 3 * 3 + 2
 
 
@@ -68,3 +68,15 @@ def test_bad_finger_fails():
         devices.mos_strip(canvas, "sg13_lv_nmos", 0.5, [("G", 0.13)], ["S", "D"])
     with pytest.raises(ValueError):
         devices.mos_strip(canvas, "sg13_lv_nmos", 0.5, [], ["S"])
+
+
+def test_width_step_only_at_an_uncontacted_node():
+    canvas = devices.Canvas(devices.load(), "step")
+    fingers = [devices.Finger("B", 0.13, "left", 1.0), devices.Finger("A", 0.13, "right", 0.5)]
+    strip = devices.mos_strip(canvas, "sg13_lv_nmos", 0.5, fingers, ["VSS", None, "OUT"])
+    assert gates(canvas) == [("n", 1.0, 0.13), ("n", 0.5, 0.13)]
+    x1, x2 = strip.region_x[1]
+    assert x2 - x1 == 300
+    with pytest.raises(ValueError):
+        devices.mos_strip(devices.Canvas(devices.load(), "bad"), "sg13_lv_nmos", 0.5, fingers,
+                          ["VSS", "X", "OUT"])

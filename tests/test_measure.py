@@ -1,8 +1,5 @@
 import math
-import os
 import pathlib
-import subprocess
-import sys
 import tomllib
 
 import numpy as np
@@ -10,6 +7,7 @@ import pytest
 
 from aquit import measure
 from aquit.measure import MeasureError
+from conftest import run, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -35,21 +33,6 @@ def with_dnl(chosen, base=2e-6, unit=1e-7):
     steps[list(chosen)] = list(chosen.values())
     return base + unit * (np.arange(CODES) + np.cumsum(steps))
 
-
-def write_wrdata(path, *columns, form="{: .8e}"):
-    rows = (" ".join(form.format(value) for value in row) for row in zip(*columns))
-    path.write_text("".join(f"{row} \n" for row in rows))
-    return path
-
-
-def run(script, folder):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60, env=os.environ | {"SIGNOFF_DIR": str(folder)})
-    found = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return done, found
 
 
 # hand calculation

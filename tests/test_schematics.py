@@ -2,11 +2,24 @@ import pathlib
 import subprocess
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def test_mirror_schematic_is_what_its_generator_writes(tmp_path):
+@pytest.mark.parametrize("cell, options", [
+    ("aquit_mirror_array", []),
+    ("aquit_lo_dac", ["--base", "176", "--name", "aquit_lo_dac"]),
+])
+def test_mirror_schematic_is_what_its_generator_writes(tmp_path, cell, options):
     subprocess.run([sys.executable, str(ROOT / "xschem" / "gen_mirror_array.py"), "--out",
-                    str(tmp_path)], check=True)
-    for name in ("aquit_mirror_array.sch", "aquit_mirror_array.sym"):
+                    str(tmp_path)] + options, check=True)
+    for name in (f"{cell}.sch", f"{cell}.sym"):
         assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name
+
+
+def test_mirror_generator_refuses_an_odd_base(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "xschem" / "gen_mirror_array.py"),
+                             "--out", str(tmp_path), "--base", "3"], capture_output=True)
+    assert result.returncode != 0
+    assert not list(tmp_path.iterdir())

@@ -1,0 +1,167 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {both sides of every major carry} -900 -560 0 0 0.4 0.4 {}
+T {supply and reference} -900 -460 0 0 0.4 0.4 {}
+T {enable, rising at t = 0} -600 -460 0 0 0.4 0.4 {}
+T {bench loads} 300 -460 0 0 0.4 0.4 {}
+T {code, set by alter} -900 300 0 0 0.4 0.4 {}
+N 0 -140 0 -160 {lab=VDD}
+N 0 140 0 160 {lab=GND}
+N -100 -80 -120 -80 {lab=IREF}
+N -100 -60 -120 -60 {lab=EN}
+N -100 -40 -120 -40 {lab=CODE0}
+N -100 -20 -120 -20 {lab=CODE1}
+N -100 0 -120 0 {lab=CODE2}
+N -100 20 -120 20 {lab=CODE3}
+N -100 40 -120 40 {lab=CODE4}
+N -100 60 -120 60 {lab=CODE5}
+N -100 80 -120 80 {lab=CODE6}
+N -100 100 -120 100 {lab=CODE7}
+N 100 0 120 0 {lab=LO}
+N 100 20 120 20 {lab=LOB}
+N -860 -390 -860 -410 {lab=VDD}
+N -860 -330 -860 -310 {lab=GND}
+N -720 -390 -720 -410 {lab=VDD}
+N -720 -330 -720 -310 {lab=IREF}
+N -560 -390 -560 -410 {lab=EN}
+N -560 -330 -560 -310 {lab=GND}
+N 340 -390 340 -410 {lab=LO}
+N 340 -330 340 -310 {lab=GND}
+N 480 -390 480 -410 {lab=LOB}
+N 480 -330 480 -310 {lab=GND}
+N -860 410 -860 390 {lab=CODE0}
+N -860 470 -860 490 {lab=GND}
+N -720 410 -720 390 {lab=CODE1}
+N -720 470 -720 490 {lab=GND}
+N -580 410 -580 390 {lab=CODE2}
+N -580 470 -580 490 {lab=GND}
+N -440 410 -440 390 {lab=CODE3}
+N -440 470 -440 490 {lab=GND}
+N -300 410 -300 390 {lab=CODE4}
+N -300 470 -300 490 {lab=GND}
+N -160 410 -160 390 {lab=CODE5}
+N -160 470 -160 490 {lab=GND}
+N -20 410 -20 390 {lab=CODE6}
+N -20 470 -20 490 {lab=GND}
+N 120 410 120 390 {lab=CODE7}
+N 120 470 120 490 {lab=GND}
+C {aquit_lo.sym} 0 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} 0 -160 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 160 0 1 {name=l2 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} -120 -80 0 0 {name=l3 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -120 -60 0 0 {name=l4 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -120 -40 0 0 {name=l5 sig_type=std_logic lab=CODE0}
+C {devices/lab_pin.sym} -120 -20 0 0 {name=l6 sig_type=std_logic lab=CODE1}
+C {devices/lab_pin.sym} -120 0 0 0 {name=l7 sig_type=std_logic lab=CODE2}
+C {devices/lab_pin.sym} -120 20 0 0 {name=l8 sig_type=std_logic lab=CODE3}
+C {devices/lab_pin.sym} -120 40 0 0 {name=l9 sig_type=std_logic lab=CODE4}
+C {devices/lab_pin.sym} -120 60 0 0 {name=l10 sig_type=std_logic lab=CODE5}
+C {devices/lab_pin.sym} -120 80 0 0 {name=l11 sig_type=std_logic lab=CODE6}
+C {devices/lab_pin.sym} -120 100 0 0 {name=l12 sig_type=std_logic lab=CODE7}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l13 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 120 20 0 1 {name=l14 sig_type=std_logic lab=LOB}
+C {devices/vsource.sym} -860 -360 0 0 {name=Vsup value=\{vdd\}}
+C {devices/lab_pin.sym} -860 -410 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -860 -310 0 1 {name=l16 sig_type=std_logic lab=GND}
+C {devices/isource.sym} -720 -360 0 0 {name=Iref value=\{iref\}}
+C {devices/lab_pin.sym} -720 -410 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -720 -310 0 1 {name=l18 sig_type=std_logic lab=IREF}
+C {devices/vsource.sym} -560 -360 0 0 {name=Ven value="pwl(0 0 20p \{vdd\})"}
+C {devices/lab_pin.sym} -560 -410 0 1 {name=l19 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -560 -310 0 1 {name=l20 sig_type=std_logic lab=GND}
+C {devices/capa.sym} 340 -360 0 0 {name=Clo value=30f}
+C {devices/lab_pin.sym} 340 -410 0 1 {name=l21 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 340 -310 0 1 {name=l22 sig_type=std_logic lab=GND}
+C {devices/capa.sym} 480 -360 0 0 {name=Clob value=30f}
+C {devices/lab_pin.sym} 480 -410 0 1 {name=l23 sig_type=std_logic lab=LOB}
+C {devices/lab_pin.sym} 480 -310 0 1 {name=l24 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} -860 440 0 0 {name=Vcode0 value=0}
+C {devices/lab_pin.sym} -860 390 0 1 {name=l25 sig_type=std_logic lab=CODE0}
+C {devices/lab_pin.sym} -860 490 0 1 {name=l26 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} -720 440 0 0 {name=Vcode1 value=0}
+C {devices/lab_pin.sym} -720 390 0 1 {name=l27 sig_type=std_logic lab=CODE1}
+C {devices/lab_pin.sym} -720 490 0 1 {name=l28 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} -580 440 0 0 {name=Vcode2 value=0}
+C {devices/lab_pin.sym} -580 390 0 1 {name=l29 sig_type=std_logic lab=CODE2}
+C {devices/lab_pin.sym} -580 490 0 1 {name=l30 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} -440 440 0 0 {name=Vcode3 value=0}
+C {devices/lab_pin.sym} -440 390 0 1 {name=l31 sig_type=std_logic lab=CODE3}
+C {devices/lab_pin.sym} -440 490 0 1 {name=l32 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} -300 440 0 0 {name=Vcode4 value=0}
+C {devices/lab_pin.sym} -300 390 0 1 {name=l33 sig_type=std_logic lab=CODE4}
+C {devices/lab_pin.sym} -300 490 0 1 {name=l34 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} -160 440 0 0 {name=Vcode5 value=0}
+C {devices/lab_pin.sym} -160 390 0 1 {name=l35 sig_type=std_logic lab=CODE5}
+C {devices/lab_pin.sym} -160 490 0 1 {name=l36 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} -20 440 0 0 {name=Vcode6 value=0}
+C {devices/lab_pin.sym} -20 390 0 1 {name=l37 sig_type=std_logic lab=CODE6}
+C {devices/lab_pin.sym} -20 490 0 1 {name=l38 sig_type=std_logic lab=GND}
+C {devices/vsource.sym} 120 440 0 0 {name=Vcode7 value=0}
+C {devices/lab_pin.sym} 120 390 0 1 {name=l39 sig_type=std_logic lab=CODE7}
+C {devices/lab_pin.sym} 120 490 0 1 {name=l40 sig_type=std_logic lab=GND}
+C {devices/code_shown.sym} 700 -480 0 0 {name=CONTROL only_toplevel=true
+value="
+.control
+* ngspice ignores OMP_NUM_THREADS and runs two threads unless num_threads is set
+set num_threads=1
+let supply = @vsup[dc]
+let half = supply / 2
+
+* codes
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 191 192 223 224 239 240 247 248 251 252 253 254 255
+
+* VBN and VBP take several ns to recover from the start of the ring. From 5 ns, f at
+* ss_hot still reads about one LSB high against a 40 ns run; from 10 ns it is within 0.2.
+let settle = 10n
+
+* Fixed 10 ps step. Its error in f is smooth over the codes and cancels in the steps,
+* whereas an adaptive step adds up to 1 MHz of noise from code to code.
+let step = 10p
+
+* first stop allows 13 periods at 1.5 GHz, then 13 at 85 % of the previous code's frequency
+let stop = settle + 13 / 1.5e9
+let freq = codes * 0
+let index = 0
+while index < length(codes)
+  let code = codes[index]
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = supply * (floor(code / 2^$bit) % 2)
+    alter vcode$bit dc = $&level
+  end
+  * a stop time off the step grid has ended runs with a vanishing last step
+  let stop = step * ceil(stop / step)
+  tran 2p $&stop 0 $&step
+
+  * 10 periods at I1's output, crossings at VDD/2. The stand-in output chain cannot swing
+  * 30 fF fully at ss_hot, so LO itself is measured once the real chain exists.
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when v(xdut.a1)=$&half rise=1 td=$&settle
+  meas tran t_last when v(xdut.a1)=$&half rise=11 td=$&settle
+  if t_last <= t_first
+    echo error: LO does not oscillate at code $&code
+    quit 1
+  end
+  let frequency = 10 / (t_last - t_first)
+  let freq[index] = frequency
+  if code = 0
+    let f_probe_code0_ghz = frequency / 1e9
+    echo f_probe_code0_ghz = $&f_probe_code0_ghz
+  end
+  destroy all
+  let stop = settle + 13 / (0.85 * freq[index])
+  let index = index + 1
+end
+
+* code and frequency in Hz
+setplot new
+let code = const.codes
+let f = const.freq
+setscale code
+wrdata carry_codes.txt f
+.endc
+"}

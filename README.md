@@ -24,6 +24,12 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 OPEN means that every failure is a row of `signoff/pending`, and the build accepts it.
 Any other verdict fails the build.
 
+The lo configuration runs the short form of the tune bench (codes 0 to 16, both sides of
+every carry, 240 to 255). The full 256-code sweep takes about 15 CPU-minutes a corner and
+runs outside CI for every release:
+
+    signoff sim signoff/lo.toml tune_full --schematic
+
 ## Tools
 
 The versions are those of the machine the project is built on.
@@ -46,7 +52,8 @@ The Python packages (NumPy, SciPy, pytest, KLayout, Matplotlib) are pinned in
 
 | path | contents |
 |---|---|
-| `aquit/` | Python package: layout rules, device generators, primitives, cells, build |
+| `aquit/` | Python package: layout rules, device generators, primitives, cells, build, measurement |
+| `benches/` | post scripts that turn bench output into figures, and the ring study |
 | `xschem/` | schematics, symbols and testbenches, with `xschemrc` |
 | `signoff/` | sign-off configurations, the locked `NAME.limits.toml` tables, `pending` |
 | `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere, `faults/` the planted-fault patches |
