@@ -189,6 +189,19 @@ Findings of our own work
      - Tune bench at every corner (run lo-2026-12-21); LVS of aquit_lo_dac.
      - Fixed.
 
+   * - P-3
+     - high
+     - The long master diodes (0.3 um against the stages' 0.13 um) that close the
+       frequency plan make the stage current depend on the threshold voltage, which
+       follows temperature as much as process. A part trimmed to 2.358 GHz at 27 C moves by
+       -224 and +266 MHz at -20 and 85 C at tt (run drift-2026-12-21). With masters at the
+       stages' length the drift is -17 / +9 MHz, but the frequency plan no longer closes.
+     - None yet. The plan names the next lever, a base current that tracks process; it must
+       also be flat over temperature, and it gets its own review before it is built.
+     - ``benches/lo_drift.py`` on the schematic (run drift-2026-12-21); the drift_window
+       row of the trim configuration after extraction.
+     - Open; blocks the oscillator layout (step 5).
+
 Cases from the second review
 ----------------------------
 
@@ -215,12 +228,13 @@ concerns.
      - An acceptance condition at schematic level, before layout. The code picked at
        27 C must keep LO within 2.313 to 2.403 GHz from -20 to 85 C at tt, ss and ff,
        and the temperature slope of the bias is shaped to meet it.
-     - Step 3: bias and tune bench at schematic level. A first look on the stand-in ring
-       at a constant 200 uA (run ring-study-2026-12-21, ``--drift 200``): +3.2 % from -20
-       to 85 C at tt, so a 27 C trim moves by -40 and +36 MHz, inside the window but with
-       almost no room. The plan's "just under 9 %" does not hold for this ring.
-     - Still open: the full schematic has not been run over temperature (in
-       ``signoff/pending`` under ``unbuilt:calibration``).
+     - Step 3: bias and tune bench at schematic level. On the stand-in ring at a constant
+       200 uA the drift is +3.2 % from -20 to 85 C at tt (run ring-study-2026-12-21),
+       well under the plan's "just under 9 %". The full schematic, IREF constant and the
+       code held, drifts -224 / +266 MHz from a 27 C trim at tt (run drift-2026-12-21):
+       the bias, not the ring, carries the drift.
+     - Still open, and failing: the bias's temperature slope must be shaped before
+       layout (in ``signoff/pending`` under ``unbuilt:calibration`` and ``trim:spec``).
    * - R2-2
      - Trial codes cannot reach the oscillator before the links are blown. Intact links
        read as code 0, so the SAR calibration would have to blow the MSB link to try

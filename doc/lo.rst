@@ -232,9 +232,26 @@ more; it is timed once the layout exists.
 Temperature drift after a trim
 ------------------------------
 
-The second review (case R2-1) asked whether a part trimmed at 27 C stays in the window from
--20 to 85 C with a constant IREF. The same stand-in ring at a constant 200 uA moves from
-2.620 to 2.705 GHz at tt (+3.2 %, faster when hot), 2.305 to 2.357 GHz at ss (+2.2 %) and
-2.985 to 3.082 GHz at ff (+3.2 %, run ring-study-2026-12-21 with --drift 200). Scaled to 2.358 GHz at 27 C that is -40 MHz at -20 C and
-+36 MHz at 85 C at tt, inside the +/-45 MHz window but with almost no room for the trim step
-and IREF's tolerance. The case stays open until the full schematic is run over temperature.
+A fused part keeps the code picked at 27 C over the whole temperature range, so the plan
+needs a condition that no row of the lo configuration holds: with the code picked at 27 C,
+LO must stay within 2.313 to 2.403 GHz from -20 to 85 C at tt, ss and ff (second review,
+case R2-1). The stretch row drift_window of the trim configuration measures the same thing
+after extraction.
+
+The ring alone drifts little. The stand-in ring at a constant 200 uA moves from 2.620 to
+2.705 GHz at tt (+3.2 %, faster when hot), 2.305 to 2.357 GHz at ss (+2.2 %) and 2.985 to
+3.082 GHz at ff (+3.2 %) (run ring-study-2026-12-21 with ``--drift 200``). The full
+schematic does not: with IREF constant, the code held and the part trimmed to 2.358 GHz at
+27 C, ``benches/lo_drift.py`` (run drift-2026-12-21) gives -224 MHz at -20 C and +266 MHz
+at 85 C at tt, and -166 / +178 MHz at ss and -216 / +270 MHz at ff. That is about five
+times the half-window. The drift comes from the bias, not the ring: the stage current of
+the long-master mirror and the DAC chain rises with temperature by far more than the ring
+needs. The condition fails, and the bias's temperature slope must be shaped to meet it
+before the oscillator is laid out; until then the case stays open in the pending list.
+
+The cause is the long master diodes: they give the expanding mirror that closes the
+frequency plan over process, but the threshold voltage they lean on moves with temperature
+as much as with process. With masters at the stages' length the same run drifts by -17 and
++9 MHz at tt, inside the window, but the frequency plan no longer closes (run
+drift-2026-12-21, second table). A base current that tracks process but stays flat over
+temperature is the lever the plan names next; it needs its own review (finding P-3).

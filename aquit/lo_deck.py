@@ -1,0 +1,47 @@
+"""A plain ngspice deck around the aquit_lo schematic, for checks outside signoff."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "aquit_lo.spice"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def deck(process, temp, iref, code, stop, measures):
+    """EN rises at t = 0 from the operating point; measures are control lines that echo
+    'RESULT <values>'."""
+    lines = [f"* aquit_lo {process} {temp} C code {code}", f".lib cornerMOSlv.lib mos_{process}",
+             f".temp {temp}", f".include {NETLIST}", "Vsup VDD 0 1.2", f"Iref VDD IREF {iref}",
+             "Ven EN 0 pwl(0 0 20p 1.2)", "Clo LO 0 30f", "Clob LOB 0 30f"]
+    lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]
+    lines += ["xdut VDD 0 IREF EN " + " ".join(f"CODE{bit}" for bit in range(8)) + " LO LOB aquit_lo",
+              ".control", "set num_threads=1", f"tran 2p {stop} 0 10p", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def period_measures(name, start):
+    """Frequency over 10 periods at I1's output from start, into the vector name."""
+    return [f"meas tran {name}_1 when v(xdut.a1)=0.6 rise=1 td={start}",
+            f"meas tran {name}_2 when v(xdut.a1)=0.6 rise=11 td={start}",
+            f"let {name} = 10 / ({name}_2 - {name}_1)"]
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder and return the numbers of its RESULT line."""
+    folder = pathlib.Path(folder)
+    if not NETLIST.exists():
+        raise FileNotFoundError(f"{NETLIST} is missing; run make layout first")
+    if not (folder / ".spiceinit").exists():
+        shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    (folder / name).write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    out = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True,
+                         text=True, timeout=600).stdout
+    match = re.search(r"^RESULT (.+)$", out, re.M)
+    if not match:
+        raise RuntimeError(f"{name}: no RESULT line\n{out[-1500:]}")
+    return [float(value) for value in match.group(1).split()]
