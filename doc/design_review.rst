@@ -248,8 +248,8 @@ concerns.
        I2 and the transmission gate at ss_hot would leave both outputs high together,
        and low together, for 28 % of the 424 ps period while every duty row passes.
      - For every corner the tune bench reports the LO-to-LOB skew at the rising and the
-       falling edge. Our own tests hold it to a stated limit at schematic level and after
-       extraction.
+       falling edge. Our own tests hold it to at most 10 ps at schematic level and after
+       extraction (stated in the oscillator notes).
      - Step 4: output chain.
      - Open, not built yet (in ``signoff/pending`` under ``unbuilt:cell/aquit_lo``).
 

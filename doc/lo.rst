@@ -229,6 +229,17 @@ carry and codes 240 to 255 (60 codes, about 3.5 CPU-minutes a corner). The full 
 bench tune_full, which runs outside CI for every release. The extracted netlist will cost
 more; it is timed once the layout exists.
 
+Output chain
+------------
+
+The output chain (I1, I1B, node A, I2 for LO and the always-on transmission gate for LOB)
+is the next piece of work; at schematic level a stand-in of aquit_lo_inv and two
+aquit_lo_buf cells stands in for it. Besides the duty rows, LO and LOB must be
+complementary: the tune bench will print the LO-to-LOB skew at the rising and at the
+falling edge for every corner, and our own tests hold it to at most 10 ps at schematic level
+and after extraction (second review, case R2-3). Duty rows alone cannot see a skew: two
+outputs of 50 % duty 60 ps apart pass all four.
+
 Temperature drift after a trim
 ------------------------------
 
