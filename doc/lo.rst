@@ -221,13 +221,20 @@ rows' 0 and 10 MHz.
 Cost of the tune bench
 ----------------------
 
-One code of the tune bench costs about 3.5 CPU-seconds on the schematic netlist with taps
-grouped by 8 (10 ns settling, then 13 periods, fixed 10 ps step, one thread), measured on
-the runs above. A full sweep is 256 codes, about 15 CPU-minutes a corner against the 3 CPU-minutes
-that the CI budget allows, so CI runs the short form: codes 0 to 16, both sides of every
-carry and codes 240 to 255 (60 codes, about 3.5 CPU-minutes a corner). The full sweep is the
-bench tune_full, which runs outside CI for every release. The extracted netlist will cost
-more; it is timed once the layout exists.
+One code of the tune bench costs 3.5 to 4.4 CPU-seconds on the schematic netlist with taps
+grouped by 8 (10 ns settling, then 13 periods, time step capped at 10 ps, one thread): the
+full sweep at five corners took 94 CPU-minutes with other runs sharing the machine (run
+tune-full-2026-12-21). That is 15 to 19 CPU-minutes a corner against the 3 CPU-minutes that
+the CI budget allows, so CI runs the short form: codes 0 to 16, both sides of every carry
+and codes 240 to 255 (60 codes, about 4 CPU-minutes a corner). The full sweep is the bench
+tune_full, which runs outside CI for every release. In run tune-full-2026-12-21 it finds
+the same smallest and largest steps as the short form at every corner, since both lie at
+codes the short form holds. The extracted netlist will cost more; it is timed once the
+layout exists.
+
+The time step is capped at 10 ps rather than left to ngspice's error control. The cap's
+error in f is smooth over the codes and cancels in the steps, while a free step added up to
+1 MHz of noise from code to code.
 
 Output chain
 ------------
