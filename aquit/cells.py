@@ -1,8 +1,8 @@
 """Test cells of the primitive library and the first oscillator cells."""
 
 from .draw import Canvas
-from .primitives import (RAIL_PITCH, TIE, VIA, finger_array, guard_ring, interdigitate,
-                         ring_arms, starved_stack)
+from .primitives import (RAIL_PITCH, TIE, finger_array, guard_ring, interdigitate, ring_arms,
+                         starved_stack, via)
 from .tech import load
 
 RING_GAP = 1800   # NWell edge to the p+ ring: clear of the nBuLay grown under a wide NWell (NBL.f)
@@ -74,8 +74,6 @@ class Block:
         self.top = group.close()[3]
         return array
 
-    add_above = add
-
     def finish(self, ports):
         """Rails across the rings, Via1 onto each ring of the same net, Metal3 tracks, port labels."""
         canvas = self.canvas
@@ -109,9 +107,9 @@ class Block:
                         spans.setdefault(net, []).append((x1, y1, y2))
                         if ring:
                             for x in (arm_left, arm_right):
-                                _via(canvas, "Via1", x, (y1 + y2) // 2)
+                                via(canvas, "Via1", x, (y1 + y2) // 2)
                         if net in tracks:
-                            _via(canvas, "Via2", tracks[net] + TRACK // 2, (y1 + y2) // 2)
+                            via(canvas, "Via2", tracks[net] + TRACK // 2, (y1 + y2) // 2)
         for net, x in tracks.items():
             low = min(y1 for _, y1, _ in spans[net])
             high = max(y2 for _, _, y2 in spans[net])
@@ -148,10 +146,6 @@ def tie_bar(canvas, kind, x1, x2, y):
     if kind == "sub":
         grow = tech.nm("pSD.c1")
         canvas.box("pSD", x1, y - grow, x2, y + TIE + grow)
-
-
-def _via(canvas, layer, x, y):
-    canvas.box(layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
 def mos_array(kit="ihp-sg13g2", device="sg13_lv_nmos"):

@@ -34,10 +34,6 @@ class Strip:
     pad_y: tuple              # Metal1 pad around the gate contacts
     gate_contacts: list       # (x centre, gate net) of each gate contact
 
-    def finger_centre(self, index):
-        x1, x2 = self.finger_x[index]
-        return (x1 + x2) // 2
-
     def strip_y(self, index):
         """Metal1 over the contacts of a contacted region."""
         rows = self.contact_rows[index]

@@ -88,7 +88,7 @@ def finger_array(canvas, device, w, l, regions, gates, dummy_gate, x0=0, y0=0, h
     for centre, net in strip.gate_contacts:
         y1, y2 = top[net]
         canvas.box("Metal1", centre - HEAD // 2, strip.pad_y[0], centre + HEAD // 2, y2)
-        _via(canvas, "Via1", centre, (y1 + y2) // 2)
+        via(canvas, "Via1", centre, (y1 + y2) // 2)
 
     # source/drain rails below the poly ends
     first = y0 - tech.nm("Gat.c") - 50
@@ -103,14 +103,14 @@ def finger_array(canvas, device, w, l, regions, gates, dummy_gate, x0=0, y0=0, h
         centre = contacted_centre(strip, index, tech)
         y1, y2 = bottom[net]
         canvas.box("Metal1", centre - STRIP // 2, y1, centre + STRIP // 2, strip.strip_y(index)[1])
-        _via(canvas, "Via1", centre, (y1 + y2) // 2)
+        via(canvas, "Via1", centre, (y1 + y2) // 2)
 
     array.x_span = (strip.active[0], strip.active[2])
     array.keep = _keep_box(canvas, strip, array)
     return array
 
 
-def _via(canvas, layer, x, y):
+def via(canvas, layer, x, y):
     canvas.box(layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
