@@ -74,7 +74,7 @@ signoff: layout
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed" >&2; exit 1; fi
 
-test: venv
+test: venv netlist
 	$(PY) -m pytest -q tests
 
 clean:
