@@ -88,8 +88,10 @@ own; LVS merges the layout's parallel units, so the groups still match.
    * - B0 to B7, BN0 to BN7
      - code bits and their complements, CMOS levels
 
-The array is 432 x 117 um (50430 um2), most of it the 30 um gates. In the run
-primitives-2026-12-21 the extracted array gives an LSB of 97.4 to 98.9 nA over the three
+The array was 432 x 117 um (50430 um2) in run primitives-2026-12-21, most of it the 30 um
+gates; the strips of wider steering switches since then take it to 59552 um2 (signoff's
+area figure in the CI run of 98f3218, where the DNL rows still pass and the mismatch row
+reads 0.134 LSB at 3 sigma). In the run primitives-2026-12-21 the extracted array gives an LSB of 97.4 to 98.9 nA over the three
 corners and a DNL between -0.123 and +0.002 LSB, worst at ss_hot at the MSB carry. Under
 mismatch at tt (20 samples) the DNL stays within -0.171 and +0.103 LSB. The LSB is about 2 %
 low because the gate leakage of the 263 unit gates is drawn from the reference current.
