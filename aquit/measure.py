@@ -216,6 +216,21 @@ def fft_frequency(t, v, start):
 
 
 # tuning codes
+def code_table(path, top=255):
+    """(codes, f_hz) of a bench's frequency-per-code file, codes increasing within 0 to top."""
+    codes, frequencies = read_wrdata(path, 2)
+    if codes.size > 1 and not np.all(np.diff(codes) > 0):
+        raise MeasureError("codes are not strictly increasing")
+    if codes[0] < 0 or codes[-1] > top:
+        raise MeasureError(f"codes run from {codes[0]:g} to {codes[-1]:g}, outside 0 to {top}")
+
+    # a ring that never started reads zero, which would pass a maximum on frequency
+    if not np.all(frequencies > 0):
+        bad = codes[np.flatnonzero(frequencies <= 0)[0]]
+        raise MeasureError(f"frequency at code {bad:g} is not positive")
+    return codes, frequencies
+
+
 def steps(codes, f):
     """(min step, max step, code of min, code of max) over codes one apart; a step belongs to its upper code."""
     codes = _finite(codes, "codes")

@@ -3,31 +3,19 @@
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from aquit.measure import MeasureError, post, carry_codes, read_wrdata, steps  # noqa: E402
-
-TOP = 255
+from aquit.measure import MeasureError, carry_codes, code_table, post, steps  # noqa: E402
 
 
 def figures(folder):
-    codes, frequencies = read_wrdata(folder / "carry_codes.txt", 2)
-    if codes.size > 1 and not np.all(np.diff(codes) > 0):
-        raise MeasureError("codes are not strictly increasing")
-    if codes[0] < 0 or codes[-1] > TOP:
-        raise MeasureError(f"codes run from {codes[0]:g} to {codes[-1]:g}, outside 0 to {TOP}")
+    codes, frequencies = code_table(folder / "carry_codes.txt")
 
     # every major carry, so that a dropped 127 to 128 cannot hide the MSB
     present = set(codes.tolist())
     for code in carry_codes():
         if code not in present:
             raise MeasureError(f"carry code {code} is missing")
-
-    if not np.all(frequencies > 0):
-        bad = codes[np.flatnonzero(frequencies <= 0)[0]]
-        raise MeasureError(f"frequency at code {bad:g} is not positive")
 
     least, most, low, high = steps(codes, frequencies)
     print(f"smallest step at code {low}, largest at code {high}", file=sys.stderr)
