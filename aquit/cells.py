@@ -350,7 +350,7 @@ CELLS = {
     "aquit_guard_sub": lambda kit: guard(kit, "sub"),
     "aquit_guard_nwell": lambda kit: guard(kit, "nwell"),
     "aquit_mirror_array": lambda kit: mirror_array(kit),
-    "aquit_lo_dac": lambda kit: mirror_array(kit, base=176, name="aquit_lo_dac"),
+    "aquit_lo_dac": lambda kit: mirror_array(kit, reference=80, base=176, name="aquit_lo_dac"),
     "aquit_pair": lambda kit: _pair().matched_pair(kit=kit),
     "aquit_lo_stage": lambda kit: lo_stage(kit),
     "aquit_lo_buf": lambda kit: lo_buf(kit),

@@ -11,11 +11,11 @@ NETLIST = ROOT / "build" / "netlist" / "aquit_lo.spice"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def deck(process, temp, iref, code, stop, measures):
+def deck(process, temp, iref, code, stop, measures, res="typ"):
     """EN rises at t = 0 from the operating point; measures are control lines that echo
     'RESULT <values>'."""
     lines = [f"* aquit_lo {process} {temp} C code {code}", f".lib cornerMOSlv.lib mos_{process}",
-             f".temp {temp}", f".include {NETLIST}", "Vsup VDD 0 1.2", f"Iref VDD IREF {iref}",
+             f".lib cornerRES.lib res_{res}", f".temp {temp}", f".include {NETLIST}", "Vsup VDD 0 1.2", f"Iref VDD IREF {iref}",
              "Ven EN 0 pwl(0 0 20p 1.2)", "Clo LO 0 30f", "Clob LOB 0 30f"]
     lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]
     lines += ["xdut VDD 0 IREF EN " + " ".join(f"CODE{bit}" for bit in range(8)) + " LO LOB aquit_lo",
@@ -45,3 +45,14 @@ def simulate(folder, name, text):
     if not match:
         raise RuntimeError(f"{name}: no RESULT line\n{out[-1500:]}")
     return [float(value) for value in match.group(1).split()]
+
+
+def logical_lines(text):
+    """The lines of a SPICE netlist with continuation lines joined to the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines

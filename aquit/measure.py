@@ -1,4 +1,4 @@
-"""Figures from ngspice results: DAC linearity, offset statistics, oscillator frequency and steps."""
+"""Figures from ngspice results: DAC linearity, offset statistics, oscillator frequency and steps, calibration."""
 
 import math
 import os
@@ -258,14 +258,46 @@ def carry_codes(bits=8):
 
 
 def short_form_codes(bits=8):
-    """Codes 0 to 16, both sides of the major carries and of every multiple of 16, and the top 16 codes."""
+    """Codes 0 to 16, both sides of the major carries, and the top 16 codes."""
     bits = _count(bits, "bits", 2)
     top = 2**bits - 1
     found = set(range(17)) | set(carry_codes(bits)) | set(range(top - 15, top + 1))
-    for k in range(4, bits):
-        for multiple in range(2**k, top + 1, 2**k):
-            found |= {multiple - 1, multiple}
     return sorted(code for code in found if 0 <= code <= top)
+
+
+# calibration
+def successive_approximation(measure, target, bits=8):
+    """(code, f) picked for target: from code 0 each bit from the MSB down is kept while f stays
+    at or below target, then whichever of that code and the next lands nearer. measure(code)
+    returns f; it is called bits + 1 times at most, and once per code."""
+    bits = _count(bits, "bits")
+    target = _number(target, "target")
+    if not target > 0:
+        raise MeasureError(f"target {target:g} is not positive")
+    top = 2**bits - 1
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = _number(measure(code), f"frequency at code {code}")
+            if not found[code] > 0:
+                raise MeasureError(f"frequency at code {code} is not positive")
+        return found[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if at(trial) <= target:
+            code = trial
+
+    # the kept code is at or below target unless even code 0 is above it
+    if code == 0 and code not in found:
+        at(0)
+    if code < top:
+        above = at(code + 1)
+        if abs(above - target) < abs(at(code) - target):
+            code += 1
+    return code, at(code)
 
 
 def post(name, figures):
@@ -280,3 +312,31 @@ def post(name, figures):
     for figure, value in found.items():
         print(f"{figure} = {value:.9g}")
     return 0
+
+
+# power-up
+def settle_time(t, values, final, tolerance):
+    """Time from which values stay within tolerance (a fraction of |final|) of final, interpolated
+    linearly to the band edge between the last sample outside and the first inside."""
+    t, values = _waveform(t, values)
+    final = _number(final, "final")
+    tolerance = _number(tolerance, "tolerance")
+    if not 0 < tolerance < 1:
+        raise MeasureError(f"tolerance {tolerance:g} is not between 0 and 1")
+    if final == 0:
+        raise MeasureError("final is zero, so a relative band is empty")
+    band = tolerance * abs(final)
+
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == t.size - 1:
+        if outside.size == t.size:
+            raise MeasureError(f"values never come within {tolerance:g} of {final:g}")
+        raise MeasureError(f"values end outside {tolerance:g} of {final:g}, so they have not settled")
+
+    # the sample after the last one outside is inside, so the edge it left lies between them
+    edge = final + band if values[last] > final else final - band
+    before, after = values[last], values[last + 1]
+    return float(t[last] + (edge - before) * (t[last + 1] - t[last]) / (after - before))

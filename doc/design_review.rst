@@ -195,12 +195,14 @@ Findings of our own work
        frequency plan make the stage current depend on the threshold voltage, which
        follows temperature as much as process. A part trimmed to 2.358 GHz at 27 C moves by
        -224 and +266 MHz at -20 and 85 C at tt (run drift-2026-12-21). With masters at the
-       stages' length the drift is -17 / +9 MHz, but the frequency plan no longer closes.
-     - None yet. The plan names the next lever, a base current that tracks process; it must
-       also be flat over temperature, and it gets its own review before it is built.
-     - ``benches/lo_drift.py`` on the schematic (run drift-2026-12-21); the drift_window
-       row of the trim configuration after extraction.
-     - Open; blocks the oscillator layout (step 5).
+       stages' length the drift is -17 / +9 MHz, but only near 3.3 GHz, where the ring is no
+       longer current-limited, and the frequency plan no longer closes.
+     - The threshold-referenced bias of the plan's revised section Bias and temperature
+       (review R3 below): the DAC reference is Vgs(M1) across an rppd resistor plus a small
+       copy of IREF, and the masters are 0.25 um long.
+     - Drift bench ``benches/drift.py`` under signoff, rows drift and drift_mc (run
+       lo-2026-12-22); the drift_window row of the trim configuration after extraction.
+     - Met on the schematic (run lo-2026-12-22); open after extraction.
 
 Cases from the second review
 ----------------------------
@@ -233,8 +235,9 @@ concerns.
        well under the plan's "just under 9 %". The full schematic, IREF constant and the
        code held, drifts -224 / +266 MHz from a 27 C trim at tt (run drift-2026-12-21):
        the bias, not the ring, carries the drift.
-     - Still open, and failing: the bias's temperature slope must be shaped before
-       layout (in ``signoff/pending`` under ``unbuilt:calibration`` and ``trim:spec``).
+     - Met on the schematic with the threshold-referenced bias (rows drift and drift_mc,
+       run lo-2026-12-22; finding P-3 and review R3). Open after extraction and for the
+       trim bench (``trim:spec:drift_window`` in ``signoff/pending``).
    * - R2-2
      - Trial codes cannot reach the oscillator before the links are blown. Intact links
        read as code 0, so the SAR calibration would have to blow the MSB link to try
@@ -252,6 +255,107 @@ concerns.
        extraction (stated in the oscillator notes).
      - Step 4: output chain.
      - Open, not built yet (in ``signoff/pending`` under ``unbuilt:cell/aquit_lo``).
+
+Review of the revised bias (R3)
+-------------------------------
+
+The threshold-referenced bias of the plan (AQUIT architecture, section Bias and
+temperature) had a review of its own before it was built. One reviewer who had no part in
+the plan read it with its stand-in study and ran about 90 short decks on copies of the
+study's candidate; two more studies tried a MOS resistor for RB and fitted a real output
+chain. The failing cases and figures in the first three columns are that review's; the last
+two name what this repository ran.
+
+.. list-table:: Findings of the review of the revised bias
+   :header-rows: 1
+   :widths: 6 8 30 30 26 12
+
+   * - id
+     - severity
+     - failing case
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R3-1
+     - high
+     - At ff with bcs resistors a trimmed part drifts -33 MHz nominally and -39 to -41 MHz
+       in two of six samples at -20 C. The ff crossing with wcs resistors reaches -45.5 MHz,
+       0.7 MHz inside the window. The plan had checked mismatch only at tt.
+     - The drift_mc row over 10 samples at ff_cold, each trimmed on its own. The master
+       length, finger count and IREF share were tuned on the worst sample as well as on the
+       nominal part (six variants, run bias-study-2026-12-22); the aim for the worst sample
+       is +/-38 MHz.
+     - Rows drift and drift_mc under signoff (run lo-2026-12-22); the drift bench at ff
+       with wcs resistors over 10 samples outside CI (run drift-study-2026-12-22).
+     - Met on the schematic: worst nominal part 38.1 MHz low (fs, 85 C), worst ff_cold
+       sample 39.6 MHz low (-20 C), 1.6 MHz past the aim; the ff crossing with wcs resistors fails by 1.9 MHz in one of ten samples (46.9 MHz low
+       at -20 C, run drift-study-2026-12-22), a listed miss kept open in the crossing study. Open after
+       extraction.
+   * - R3-2
+     - high
+     - Ring, masters, DAC and bias draw 167 uA from VDD at the tt trim code, and with the
+       170 uA load floor and 80 uA of buffers the sum is 417 uA against the 400 uA row.
+     - Taps switched off instead of dumped, a smaller PMOS master copy and buffers sized
+       for the least switched capacitance, with a target of 360 uA at schematic level.
+     - ``benches/current_split.py`` at the tt code for 2.358 GHz (run
+       bias-checks-2026-12-22); the power bench comes with the output chain (step 4).
+     - Measured: 181.4 uA for ring, masters, DAC and bias at code 88 (ring 100.3, masters
+       26.5, DAC 53.7, bias 0.9), 14 uA above the review's figure. The cuts and the power
+       bench are open (step 4).
+   * - R3-3
+     - medium
+     - After a 1 us VDD ramp with EN low the DAC current needs 11.2 to 16.6 us to settle
+       within 1 %; at 10 us it is 4.2 % low at tt, about 60 MHz.
+     - A power-up bench from VDD = 0, with a target of 20 us at the slowest corner after
+       extraction and a start-up path on the gate line if it is missed; the datasheet gives
+       the measured wait between power-good and EN.
+     - ``benches/powerup.py`` at the five corners, codes 0, 128 and 255 (run
+       bias-checks-2026-12-22), with ``tests/test_powerup.py``.
+     - Met on the schematic: 11.8 to 14.6 us (ss_hot slowest), no start-up path needed.
+       Open after extraction (step 5).
+   * - R3-4
+     - medium
+     - RB is an rppd resistor, and no rppd generator exists before step 7.
+     - The device primitives, rppd among them, are read as allowed; the rppd generator and
+       its test cell move to step 5. A MOS resistor in triode was studied as the fallback
+       and drifts about twice as much.
+     - The schematic uses the kit's rppd device for RB (xschem/aquit_lo.sch); the rppd
+       generator and its test cell in ``signoff/primitives.toml`` come with the layout.
+     - Schematic done; generator open (step 5).
+   * - R3-5
+     - medium
+     - The trim codes at the row corners are 128 (ss, wcs, 9.8 uA) and 34 (ff, bcs,
+       10.2 uA); under mismatch the tt code spreads from 54 to 111 and one ff sample needs
+       code 12.
+     - Every sample's 27 C code must lie in 8 to 247 at every process, so that no part is
+       pinned at an end of the range.
+     - The drift bench prints each run's code (run lo-2026-12-22); a run outside CI at tt,
+       ss with wcs and sf over 10 samples each (run drift-study-2026-12-22).
+     - Met on the schematic: nominal codes 44 (ff_cold) to 140 (ss_hot), ff_cold samples
+       26 to 92; tt 69 to 139, ss with wcs 127 to 190, sf 38 to 98 and ff with wcs 64 to 142.
+   * - R3-6
+     - high
+     - A real output chain on the revised bias meets duty and skew near 2 GHz but not over
+       the sweep (LO 60 % and LOB 34 % at tt code 255, LOB 20 % at ss_hot code 255); the
+       chain takes 235 uA and the total 405 uA at the tt trim code.
+     - Keep the top of the sweep as low as the range rows allow through stronger process
+       tracking of the bias, cut the core current, and size the chain for edges short
+       against the shortest period.
+     - Tune bench at every corner (f at code 255 in run lo-2026-12-22); duty, skew and
+       power benches with the output chain (step 4).
+     - Open. The top of the sweep is 3.491 GHz at ff_cold and 3.062 GHz at tt. No variant
+       of run bias-study-2026-12-22 brought it below 3.45 GHz, because the resistor corners
+       of ss_hot and ff_cold undo most of the reference's process tracking.
+   * - headroom
+     - medium
+     - A condition of the plan listed with this round rather than a finding: M2 or a mirror
+       device leaving saturation at a temperature or code end would bend the DAC and the
+       drift.
+     - M2 and every mirror device keep Vds - Vdsat >= 50 mV at ss and ff, -20 and 85 C,
+       codes 0 and 255.
+     - ``benches/headroom.py`` with ``tests/test_headroom.py`` (run bias-checks-2026-12-22).
+     - Met: at least 54.5 mV (M2 at ss, -20 C) after the IREF units were narrowed and the
+       PMOS master widened; the plan's sizes gave 46.8 and 49.5 mV.
 
 A row changes its status only when the test or run it names exists and passes, and the
 row then names the run that made each of its figures.

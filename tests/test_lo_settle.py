@@ -16,7 +16,8 @@ STOP = 40e-9
 
 def corners():
     limits = tomllib.loads((ROOT / "signoff" / "lo.limits.toml").read_text())
-    return {c["name"]: (c["process"], c["temp"], c["params"]["iref"]) for c in limits["corner"]}
+    return {c["name"]: (c["process"], c["temp"], c["params"]["iref"], c.get("res", "typ"))
+            for c in limits["corner"]}
 
 
 def bench_settle():
@@ -26,11 +27,11 @@ def bench_settle():
     return float(match.group(1)) * 1e-9
 
 
-def run(folder, corner, process, temp, iref, code, settle):
+def run(folder, corner, process, temp, iref, res, code, settle):
     measures = period_measures("short", settle) + period_measures("long", LONG_FROM)
     measures.append("echo RESULT $&short $&long")
     short, long = simulate(folder, f"{corner}_{code}.sp",
-                           deck(process, temp, iref, code, STOP, measures))
+                           deck(process, temp, iref, code, STOP, measures, res))
     return corner, code, short, long
 
 

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import shutil
 import tomllib
 
@@ -233,8 +234,8 @@ def test_short_form_skips_gaps():
     # one bad step in a gap is not seen, one between neighbours is
     frequencies[codes.index(31):] -= 50e6
     assert measure.steps(codes, frequencies)[:2] == pytest.approx((2e6, 2e6), abs=1e-3)
-    frequencies[codes.index(112):] += 9e6
-    assert measure.steps(codes, frequencies) == pytest.approx((2e6, 11e6, 1, 112), abs=1e-3)
+    frequencies[codes.index(128):] += 9e6
+    assert measure.steps(codes, frequencies) == pytest.approx((2e6, 11e6, 1, 128), abs=1e-3)
 
 
 def test_code_lists():
@@ -243,8 +244,7 @@ def test_code_lists():
     assert codes == sorted(set(codes))
     assert set(range(17)) <= set(codes) and set(range(240, 256)) <= set(codes)
     assert set(measure.carry_codes()) <= set(codes)
-    assert {m * 16 + side for m in range(1, 16) for side in (-1, 0)} <= set(codes)
-    assert len(codes) == 17 + 2 * 13 + 1 + 16
+    assert len(codes) == 17 + 6 + 16
     assert measure.carry_codes(4) == [1, 2, 3, 4, 7, 8]
     assert measure.short_form_codes(4) == list(range(16))
 
@@ -277,9 +277,18 @@ def test_tune_post_ngspice_short_form(tmp_path):
     done, figures = run("tune_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures == pytest.approx({"f_code0_ghz": 2.2, "f_code255_ghz": 2.611, "min_step_mhz": 1.6,
-                                     "max_step_mhz": 4.6, "codes": 60}, abs=1e-6)
+                                     "max_step_mhz": 4.6, "codes": 39}, abs=1e-6)
     assert "largest at code 128" in done.stderr
-    assert "short form: 60 of 256 codes" in done.stderr
+    assert "short form: 39 of 256 codes" in done.stderr
+
+
+@pytest.mark.parametrize("bench,codes", [("tb_tune_short", measure.short_form_codes()),
+                                         ("tb_carry", measure.carry_codes())])
+def test_bench_codes_are_the_lists(bench, codes):
+    text = (ROOT / "xschem" / f"{bench}.sch").read_text()
+    found = re.findall(r"^compose codes values (.*)$", text, re.M)
+    assert len(found) == 1, bench
+    assert [int(word) for word in found[0].split()] == codes
 
 
 @pytest.mark.parametrize("least,most", [(-1e3, 8e6), (1e3, 10.001e6)], ids=["drop", "jump"])

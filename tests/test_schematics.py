@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 @pytest.mark.parametrize("cell, options", [
     ("aquit_mirror_array", []),
-    ("aquit_lo_dac", ["--base", "176", "--name", "aquit_lo_dac"]),
+    ("aquit_lo_dac", ["--base", "176", "--references", "80", "--name", "aquit_lo_dac"]),
 ])
 def test_mirror_schematic_is_what_its_generator_writes(tmp_path, cell, options):
     subprocess.run([sys.executable, str(ROOT / "xschem" / "gen_mirror_array.py"), "--out",
@@ -21,5 +21,13 @@ def test_mirror_schematic_is_what_its_generator_writes(tmp_path, cell, options):
 def test_mirror_generator_refuses_an_odd_base(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "xschem" / "gen_mirror_array.py"),
                              "--out", str(tmp_path), "--base", "3"], capture_output=True)
+    assert result.returncode != 0
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("count", ["3", "0"])
+def test_mirror_generator_refuses_odd_or_no_references(tmp_path, count):
+    result = subprocess.run([sys.executable, str(ROOT / "xschem" / "gen_mirror_array.py"),
+                             "--out", str(tmp_path), "--references", count], capture_output=True)
     assert result.returncode != 0
     assert not list(tmp_path.iterdir())

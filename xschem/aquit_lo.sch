@@ -233,7 +233,7 @@ C {devices/opin.sym} -1400 -120 0 0 {name=p13 lab=LO}
 C {devices/opin.sym} -1400 -80 0 0 {name=p14 lab=LOB}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -560 0 0 {name=MIR
 l=2u
-w=1u
+w=0.5u
 ng=1
 m=25
 model=sg13_lv_nmos
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} -1040 -560 0 0 {name=l3 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} -940 -560 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -560 0 0 {name=MDR
 l=2u
-w=1u
+w=0.5u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -277,8 +277,8 @@ C {devices/lab_pin.sym} -540 -260 0 0 {name=l26 sig_type=std_logic lab=BN5}
 C {devices/lab_pin.sym} -540 -240 0 0 {name=l27 sig_type=std_logic lab=BN6}
 C {devices/lab_pin.sym} -540 -220 0 0 {name=l28 sig_type=std_logic lab=BN7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=MMN
-l=0.3u
-w=0.7u
+l=0.25u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -289,8 +289,8 @@ C {devices/lab_pin.sym} 20 -510 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -40 -560 0 0 {name=l31 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 60 -560 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MDN
-l=0.3u
-w=0.7u
+l=0.25u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -301,8 +301,8 @@ C {devices/lab_pin.sym} 220 -510 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 160 -560 0 0 {name=l35 sig_type=std_logic lab=DUMP}
 C {devices/lab_pin.sym} 260 -560 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MMC
-l=0.3u
-w=0.7u
+l=0.25u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -313,8 +313,8 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -40 -300 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 60 -300 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MMP
-l=0.3u
-w=1.4u
+l=0.25u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -754,9 +754,103 @@ N 1900 -100 1880 -100 {lab=LOB}
 N 2100 -100 2120 -100 {lab=LO}
 N 2000 -160 2000 -180 {lab=VDD}
 N 2000 -40 2000 -20 {lab=VSS}
+N -1080 -360 -1080 -380 {lab=PB}
+N -1080 -300 -1080 -280 {lab=VSS}
+N -1120 -330 -1140 -330 {lab=IREF}
+N -1080 -330 -1040 -330 {lab=VSS}
+N -910 -360 -910 -380 {lab=VDD}
+N -910 -300 -910 -280 {lab=PB}
+N -950 -330 -970 -330 {lab=PB}
+N -910 -330 -870 -330 {lab=VDD}
+N -740 -360 -740 -380 {lab=VDD}
+N -740 -300 -740 -280 {lab=BD}
+N -780 -330 -800 -330 {lab=PB}
+N -740 -330 -700 -330 {lab=VDD}
+N -1080 -160 -1080 -180 {lab=BD}
+N -1080 -100 -1080 -80 {lab=VSS}
+N -1120 -130 -1140 -130 {lab=BX}
+N -1080 -130 -1040 -130 {lab=VSS}
+N -910 -160 -910 -180 {lab=VG}
+N -910 -100 -910 -80 {lab=BX}
+N -950 -130 -970 -130 {lab=BD}
+N -910 -130 -870 -130 {lab=VSS}
+N -760 -160 -760 -180 {lab=BX}
+N -760 -100 -760 -80 {lab=VSS}
 C {aquit_lo_buf.sym} 2000 -100 0 0 {name=XI2}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l200 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 2120 -100 0 1 {name=l201 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 2000 -180 0 1 {name=l202 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2000 -20 0 1 {name=l203 sig_type=std_logic lab=VSS}
 T {stand-in output chain: I1, I1B drives LOB, I2 drives LO} 1200 -260 0 0 0.4 0.4 {}
+T {threshold-referenced bias, Vgs(M1) across RB} -1100 -440 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -330 0 0 {name=MB1
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1080 -380 0 1 {name=l208 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -1080 -280 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1140 -330 0 0 {name=l210 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -1040 -330 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -930 -330 0 0 {name=MPB
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -910 -380 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -910 -280 0 1 {name=l213 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -970 -330 0 0 {name=l214 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -870 -330 0 1 {name=l215 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -330 0 0 {name=MPS
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -740 -380 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -740 -280 0 1 {name=l217 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} -800 -330 0 0 {name=l218 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -700 -330 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -130 0 0 {name=M1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1080 -180 0 1 {name=l220 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} -1080 -80 0 1 {name=l221 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1140 -130 0 0 {name=l222 sig_type=std_logic lab=BX}
+C {devices/lab_pin.sym} -1040 -130 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -930 -130 0 0 {name=M2
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -910 -180 0 1 {name=l224 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} -910 -80 0 1 {name=l225 sig_type=std_logic lab=BX}
+C {devices/lab_pin.sym} -970 -130 0 0 {name=l226 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} -870 -130 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} -760 -130 0 0 {name=RB
+w=0.5e-6
+l=67e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -760 -180 0 1 {name=l228 sig_type=std_logic lab=BX}
+C {devices/lab_pin.sym} -760 -80 0 1 {name=l229 sig_type=std_logic lab=VSS}

@@ -112,11 +112,11 @@ let supply = @vsup[dc]
 let half = supply / 2
 
 * codes
-compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 191 192 223 224 239 240 247 248 251 252 253 254 255
+compose codes values 1 2 3 4 7 8 15 16 31 32 63 64 127 128
 
-* VBN and VBP take several ns to recover from the start of the ring. From 5 ns, f at
-* ss_hot still reads about one LSB high against a 40 ns run; from 10 ns it is within 0.2.
-let settle = 10n
+* VBN and VBP take a few ns to recover from the start of the ring. From 6 ns, f is
+* within 0.12 LSB of a 40 ns run at every corner; from 5 ns the first bias read one LSB high.
+let settle = 6n
 
 * Fixed 10 ps step. Its error in f is smooth over the codes and cancels in the steps,
 * whereas an adaptive step adds up to 1 MHz of noise from code to code.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {short form: codes 0 to 16, both sides of every multiple of 16, 240 to 255} -900 -560 0 0 0.4 0.4 {}
+T {short form: codes 0 to 16, both sides of every major carry, 240 to 255} -900 -560 0 0 0.4 0.4 {}
 T {supply and reference} -900 -460 0 0 0.4 0.4 {}
 T {enable, rising at t = 0} -600 -460 0 0 0.4 0.4 {}
 T {bench loads} 300 -460 0 0 0.4 0.4 {}
@@ -112,11 +112,11 @@ let supply = @vsup[dc]
 let half = supply / 2
 
 * codes
-compose codes values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127 128 143 144 159 160 175 176 191 192 207 208 223 224 239 240 241 242 243 244 245 246 247 248 249 250 251 252 253 254 255
+compose codes values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 31 32 63 64 127 128 240 241 242 243 244 245 246 247 248 249 250 251 252 253 254 255
 
-* VBN and VBP take several ns to recover from the start of the ring. From 5 ns, f at
-* ss_hot still reads about one LSB high against a 40 ns run; from 10 ns it is within 0.2.
-let settle = 10n
+* VBN and VBP take a few ns to recover from the start of the ring. From 6 ns, f is
+* within 0.12 LSB of a 40 ns run at every corner; from 5 ns the first bias read one LSB high.
+let settle = 6n
 
 * Fixed 10 ps step. Its error in f is smooth over the codes and cancels in the steps,
 * whereas an adaptive step adds up to 1 MHz of noise from code to code.

@@ -1,0 +1,123 @@
+"""Drift bench: trim aquit_lo to 2.358 GHz at 27 C, hold the code, and print LO at -20, 27 and 85 C."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from aquit.measure import MeasureError, successive_approximation  # noqa: E402
+
+TARGET = 2.358e9
+TRIM_TEMP = 27
+TEMPS = (-20, 27, 85)
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+# the tune bench's timing: EN at t = 0, 6 ns to settle (DR-3), then 10 periods down to 1.5 GHz
+SETTLE = 6e-9
+STOP = 13.5e-9
+STEP = 10e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck(header, netlist, temp, code, vdd, iref):
+    """One EN-started transient. The .temp line comes after the header's, so it wins."""
+    lines = [f"* aquit_lo drift, {temp} C, code {code}",
+             f".include {header}",
+             f".temp {temp}",
+             f".include {netlist}",
+             f"Vsup VDD 0 {vdd}",
+             f"Iref VDD IREF {iref}",
+             f"Ven EN 0 pwl(0 0 20p {vdd})",
+             "Clo LO 0 30f",
+             "Clob LOB 0 30f"]
+    lines += [f"Vcode{bit} CODE{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(8)]
+    lines += ["xdut VDD 0 IREF EN " + " ".join(f"CODE{bit}" for bit in range(8)) + " LO LOB aquit_lo",
+              ".control",
+              "set num_threads=1",
+              f"tran 2p {STOP:g} 0 {STEP:g}",
+              # I1's output, as in the tune bench, until the output chain swings LO fully
+              f"meas tran t_first when v(xdut.a1)={vdd / 2:g} rise=1 td={SETTLE:g}",
+              f"meas tran t_last when v(xdut.a1)={vdd / 2:g} rise=11 td={SETTLE:g}",
+              "let f = 10 / (t_last - t_first)",
+              "echo RESULT $&f",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, header, netlist, temp, code, vdd, iref):
+    """f in Hz of one transient in folder."""
+    name = f"drift_{temp}_{code}.sp"
+    (folder / name).write_text(deck(header, netlist, temp, code, vdd, iref))
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=900)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out") from None
+    (folder / f"{name[:-3]}.out").write_text(done.stdout + done.stderr)
+    match = re.search(r"^RESULT (\S+)\s*$", done.stdout, re.M)
+    if done.returncode != 0 or not match:
+        raise BenchError(f"{name}: ngspice exit {done.returncode}, no frequency; see {name[:-3]}.out")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BenchError(f"{name}: frequency {match.group(1)!r} is not a number") from None
+
+
+def run(folder, header, netlist, vdd, iref, temps=TEMPS):
+    """(code, {temp: f}) for one part: the code picked at 27 C, then f at each temperature."""
+    folder = pathlib.Path(folder)
+    if not (folder / ".spiceinit").exists():
+        shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    trims = {}
+
+    def at_trim(code):
+        trims[code] = simulate(folder, header, netlist, TRIM_TEMP, code, vdd, iref)
+        return trims[code]
+
+    code, f_trim = successive_approximation(at_trim, TARGET)
+    found = {temp: f_trim if temp == TRIM_TEMP else
+             simulate(folder, header, netlist, temp, code, vdd, iref) for temp in temps}
+    return code, found
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def main():
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        vdd = float(environment("SIGNOFF_VDD"))
+        iref = float(environment("SIGNOFF_IREF"))
+        code, found = run(folder, header, netlist, vdd, iref)
+    except (BenchError, MeasureError, OSError, ValueError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+
+    for temp in TEMPS:
+        print(f"{temp:+d} C: {found[temp] / 1e9:.4f} GHz, {(found[temp] - TARGET) / 1e6:+.1f} MHz "
+              f"from the target", file=sys.stderr)
+    for temp in TEMPS:
+        print(f"lo_ghz = {found[temp] / 1e9:.6f}")
+    print(f"code = {code}")
+    print(f"shift_cold_mhz = {(found[-20] - found[TRIM_TEMP]) / 1e6:.3f}")
+    print(f"shift_hot_mhz = {(found[85] - found[TRIM_TEMP]) / 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,10 +25,14 @@ OPEN means that every failure is a row of `signoff/pending`, and the build accep
 Any other verdict fails the build.
 
 The lo configuration runs the short form of the tune bench (codes 0 to 16, both sides of
-every carry, 240 to 255). The full 256-code sweep takes about 15 CPU-minutes a corner and
-runs outside CI for every release:
+every major carry, 240 to 255), the carry bench on the major carries and the drift bench,
+which trims each part at 27 C and holds the code at -20 and 85 C. The full 256-code sweep
+takes about 14 CPU-minutes a corner and runs outside CI for every release:
 
     signoff sim signoff/lo.toml tune_full --schematic
+
+CI prints the CPU-minutes of every step at the end; the plan's budget is 100 for the whole
+run and 50 for lo, so that CI ends within 60 minutes on two cores.
 
 ## Tools
 
@@ -42,6 +46,7 @@ The versions are those of the machine the project is built on.
 | Magic | 8.3.629 | extraction for LVS |
 | Netgen | 1.5.321 | LVS |
 | Python | 3.11.7 | generators, benches, tests |
+| GNU time | 1.9 | CPU time of each CI step (Debian package time, installed by CI when missing) |
 | signoff | 1.6c | the sign-off command installed on the machine (not part of this repository): DRC, LVS, extraction and the specification's rows; its last line is the verdict |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).

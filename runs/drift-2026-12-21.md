@@ -25,3 +25,7 @@ the copy, `make netlist`):
 With equal lengths the drift is inside the window, but the frequency sits far above the
 plan and the current ratio no longer covers the process spread, so the frequency plan does
 not close with this variant.
+
+The script took the code of each process from its command line. It was removed when the
+drift bench (`benches/drift.py`), which picks the code itself, replaced it; run
+lo-2026-12-22 has the drift of the present bias.
