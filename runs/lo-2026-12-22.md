@@ -76,3 +76,22 @@ the carry bench (14 codes, 20 samples) and 165 in the drift bench (15 runs of at
 trim transients and 2 held ones). An earlier run of the same day, with the 60-code short
 form, the 28-code carry bench, 10 ns settling and the reference and base in groups of 8,
 took 102 CPU-minutes on a loaded machine.
+
+## The same tree under CI
+
+`.ci/run` on a clean clone of the commit with an empty HOME, CI=true and a read-only copy
+of shared/ beside it: exit 0, both configurations SIGNOFF OPEN, 397 tests passed and 2
+expected misses. The CPU-minutes that the script printed (GNU time around each step, with
+its children):
+
+| step | CPU-minutes | minutes wall |
+|---|---|---|
+| venv | 0.3 | 0.3 |
+| layout | 0.0 | 0.0 |
+| pytest | 2.7 | 0.9 |
+| signoff lo | 39.9 | 5.5 |
+| signoff primitives | 12.6 | 1.8 |
+| all timed steps | 55.5 | 8.4 |
+
+The whole run is inside the plan's 100 CPU-minutes and lo inside its 50; primitives takes
+2.6 CPU-minutes more than its share of 10, which the whole budget absorbs for now.
