@@ -21,7 +21,7 @@ LEAST_CURRENT = 1e-9
 QUANTITIES = ("vds", "vdss", "ids", "vgs", "vsb")
 
 # the ring's starving sources are left out: with EN low the ring stops and they carry no current
-BIAS = ("XMIR", "XMDR", "XMB1", "XMPB", "XMPS", "XM1", "XM2", "XMMN", "XMDN", "XMMC", "XMMP")
+BIAS = ("XMIR", "XMDR", "XMB1", "XMPB", "XMPS", "XM1", "XM2", "XMMN", "XMMC", "XMMP")
 DAC = "XDAC"
 DAC_GROUPS = {"reference": r"XR\w*", "base": r"XBASE\w*", "tap": r"XU\w+"}
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")

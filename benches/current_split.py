@@ -28,7 +28,7 @@ VDD = 1.2
 
 # instance names of each part, matched whole and regardless of case
 PARTS = {"ring": ("X1", "X2", "X3", "XD1", "XD2"),
-         "masters": ("XMMN", "XMDN", "XMMC", "XMMP"),
+         "masters": ("XMMN", "XMMC", "XMMP"),
          "dac": ("XDAC",),
          "bias": ("XMIR", "XMDR", "XMB1", "XMPB", "XMPS", "XM1", "XM2", "XRB"),
          "chain": ("XI1", "XI1B", "XI2"),

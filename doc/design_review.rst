@@ -285,23 +285,28 @@ two name what this repository ran.
        length, finger count and IREF share were tuned on the worst sample as well as on the
        nominal part (six variants, run bias-study-2026-12-22); the aim for the worst sample
        is +/-38 MHz.
-     - Rows drift and drift_mc under signoff (run lo-2026-12-22); the drift bench at ff
-       with wcs resistors over 10 samples outside CI (run drift-study-2026-12-22).
-     - Met on the schematic: worst nominal part 38.1 MHz low (fs, 85 C), worst ff_cold
-       sample 39.6 MHz low (-20 C), 1.6 MHz past the aim; the ff crossing with wcs resistors fails by 1.9 MHz in one of ten samples (46.9 MHz low
-       at -20 C, run drift-study-2026-12-22), a listed miss kept open in the crossing study. Open after
-       extraction.
+     - Rows drift and drift_mc under signoff (runs lo-2026-12-22 and lo-cuts-2026-12-22);
+       the drift bench at ff
+       with wcs resistors over 10 samples outside CI (runs drift-study-2026-12-22 and
+       drift-study-cuts-2026-12-22).
+     - Met on the schematic after the current cuts (run lo-cuts-2026-12-22): worst nominal
+       part 32.9 MHz low (fs, 85 C), worst ff_cold sample 33.1 MHz low (-20 C). The ff
+       crossing with wcs resistors stays inside the window, 40.1 MHz low in the worst of ten
+       samples, 2.1 MHz past the aim (run drift-study-cuts-2026-12-22; before the cuts one
+       sample was 1.9 MHz outside, run drift-study-2026-12-22). Open after extraction.
    * - R3-2
      - high
      - Ring, masters, DAC and bias draw 167 uA from VDD at the tt trim code, and with the
        170 uA load floor and 80 uA of buffers the sum is 417 uA against the 400 uA row.
      - Taps switched off instead of dumped, a smaller PMOS master copy and buffers sized
        for the least switched capacitance, with a target of 360 uA at schematic level.
-     - ``benches/current_split.py`` at the tt code for 2.358 GHz (run
-       bias-checks-2026-12-22); the power bench comes with the output chain (step 4).
-     - Measured: 181.4 uA for ring, masters, DAC and bias at code 88 (ring 100.3, masters
-       26.5, DAC 53.7, bias 0.9), 14 uA above the review's figure. The cuts and the power
-       bench are open (step 4).
+     - ``benches/current_split.py`` at the tt code for 2.358 GHz (runs
+       bias-checks-2026-12-22 and cuts-2026-12-22), ``benches/code_step.py`` for the cost in
+       settling; the power bench comes with the output chain (step 4).
+     - Cuts drawn: taps switched off (17.6 uA) and the PMOS master copy at half current
+       (13.5 uA). Ring, masters, DAC and bias draw 150.2 uA at code 88 (181.4 uA before).
+       Units at half current were tried and dropped (drift outside the window at ss and fs,
+       85 C). The chain and the power bench are open (step 4).
    * - R3-3
      - medium
      - After a 1 us VDD ramp with EN low the DAC current needs 11.2 to 16.6 us to settle
@@ -311,8 +316,8 @@ two name what this repository ran.
        the measured wait between power-good and EN.
      - ``benches/powerup.py`` at the five corners, codes 0, 128 and 255 (run
        bias-checks-2026-12-22), with ``tests/test_powerup.py``.
-     - Met on the schematic: 11.8 to 14.6 us (ss_hot slowest), no start-up path needed.
-       Open after extraction (step 5).
+     - Met on the schematic: 11.8 to 17.2 us (ss_hot at code 0 slowest, run cuts-2026-12-22),
+       no start-up path needed. Open after extraction (step 5).
    * - R3-4
      - medium
      - RB is an rppd resistor, and no rppd generator exists before step 7.
@@ -330,9 +335,12 @@ two name what this repository ran.
      - Every sample's 27 C code must lie in 8 to 247 at every process, so that no part is
        pinned at an end of the range.
      - The drift bench prints each run's code (run lo-2026-12-22); a run outside CI at tt,
-       ss with wcs and sf over 10 samples each (run drift-study-2026-12-22).
-     - Met on the schematic: nominal codes 44 (ff_cold) to 140 (ss_hot), ff_cold samples
-       26 to 92; tt 69 to 139, ss with wcs 127 to 190, sf 38 to 98 and ff with wcs 64 to 142.
+       ss with wcs and sf over 10 samples each (runs drift-study-2026-12-22 and
+       drift-study-cuts-2026-12-22).
+     - Met on the schematic after the current cuts: nominal codes 42 (ff_cold) to 145
+       (ss_hot), ff_cold samples 22 to 95 (run lo-cuts-2026-12-22); tt 68 to 146, ss with wcs
+       118 to 211, sf 35 to 108 and ff with wcs 58 to 145 (run drift-study-cuts-2026-12-22).
+       One ss sample ends 44.3 MHz low at 85 C, a listed weakness outside the drift_mc row.
    * - R3-6
      - high
      - A real output chain on the revised bias meets duty and skew near 2 GHz but not over
@@ -341,11 +349,18 @@ two name what this repository ran.
      - Keep the top of the sweep as low as the range rows allow through stronger process
        tracking of the bias, cut the core current, and size the chain for edges short
        against the shortest period.
-     - Tune bench at every corner (f at code 255 in run lo-2026-12-22); duty, skew and
-       power benches with the output chain (step 4).
-     - Open. The top of the sweep is 3.491 GHz at ff_cold and 3.062 GHz at tt. No variant
-       of run bias-study-2026-12-22 brought it below 3.45 GHz, because the resistor corners
-       of ss_hot and ff_cold undo most of the reference's process tracking.
+     - Tune bench at every corner (f at code 255 in runs lo-2026-12-22 and
+       lo-cuts-2026-12-22); ``benches/chain_study.py`` (run chain-study-2026-12-22); duty,
+       skew and power benches with the output chain (step 4).
+     - Open. The top of the sweep is 3.500 GHz at ff_cold and 3.061 GHz at tt (run
+       lo-cuts-2026-12-22). No variant of run bias-study-2026-12-22 brought it below
+       3.45 GHz, because the resistor corners of ss_hot and ff_cold undo most of the
+       reference's process tracking. The core cuts are drawn (R3-2). Five chains on the
+       schematic (run chain-study-2026-12-22) miss duty over the sweep (best LO 38.7 to
+       46.3 %, LOB 52.5 to 61.7 %) and skew (worst 23 to 44 ps), and every chain tried slows
+       the ring so that f at code 255 at ss_hot falls below range_high (2.24 to 2.548 GHz)
+       until the DAC current is raised; the attempts and their analysis
+       are in the oscillator notes (section Output chain).
    * - headroom
      - medium
      - A condition of the plan listed with this round rather than a finding: M2 or a mirror

@@ -140,8 +140,8 @@ branches and the enable stage) through four choices:
 
 - Starving sources of 2 / 4 um a stack with switches of 0.5 / 1 um (NMOS / PMOS). The
   sources run at a small overdrive and the switches load the previous stage lightly.
-- Master diodes longer than the starving sources (0.72 / 0.25 um NMOS, 1.6 / 0.25 um PMOS,
-  against 0.13 um in the stages). The short stage sources gain on the longer masters as the
+- Master diodes longer than the starving sources (0.72 / 0.25 um NMOS, 0.76 / 0.25 um PMOS
+  fed by a half-size NMOS copy, against 0.13 um in the stages). The short stage sources gain on the longer masters as the
   current rises, so the stage current grows faster than the DAC current. The effect follows
   the short-channel behaviour of the models, so the tune bench checks it at every corner.
 - A DAC reference built on the threshold voltage of M1 (section Bias and temperature).
@@ -156,8 +156,8 @@ branches and the enable stage) through four choices:
   enough at ss_hot to push the MSB units towards triode, and the first cut's smallest step
   at ss_hot was -2.08 MHz at the 127 to 128 carry (first cut in run lo-2026-12-21).
 
-I_base is 176 units and a unit is about 0.1 uA (0.105 uA at tt). A DUMP diode of the
-master's size holds the dump node near the voltage of OUT.
+I_base is 176 units and a unit is about 0.1 uA (0.105 uA at tt). A tap whose bit is low is
+switched off: its steering switch ties it to VDD (section Current cuts).
 
 The tune bench solves the operating point with EN low, raises EN at t = 0, waits 6 ns and
 measures 10 periods at I1's output. The stand-in output chain (I1, then aquit_lo_buf for
@@ -166,7 +166,7 @@ chain exists. A test (``tests/test_lo_settle.py``) holds the 6 ns start against 
 within 0.2 LSB at codes 0 and 255 on every corner. With the present bias 5 ns is already
 within 0.12 LSB; with the first bias 5 ns read about one LSB high at ss_hot.
 
-.. list-table:: Short-form tune bench on the schematic (run lo-2026-12-22)
+.. list-table:: Short-form tune bench on the schematic (run lo-cuts-2026-12-22)
    :header-rows: 1
 
    * - corner
@@ -175,38 +175,39 @@ within 0.12 LSB; with the first bias 5 ns read about one LSB high at ss_hot.
      - smallest step (MHz)
      - largest step (MHz)
    * - tt
-     - 1.811
-     - 3.062
-     - 2.86
-     - 6.69
+     - 1.810
+     - 3.061
+     - 2.88
+     - 6.68
    * - ss_hot
-     - 1.616
-     - 2.624
-     - 1.76
-     - 6.49
+     - 1.604
+     - 2.615
+     - 1.92
+     - 6.45
    * - ff_cold
-     - 2.034
-     - 3.491
-     - 3.76
-     - 7.17
+     - 2.045
+     - 3.500
+     - 4.03
+     - 7.14
    * - sf
-     - 2.000
-     - 3.217
-     - 2.51
-     - 6.96
+     - 1.985
+     - 3.206
+     - 2.53
+     - 6.98
    * - fs
-     - 1.628
-     - 2.903
-     - 3.21
-     - 6.49
+     - 1.638
+     - 2.909
+     - 3.19
+     - 6.46
 
-Against the acceptance conditions: f at code 0 at ff_cold is 2.034 GHz (at most 2.20),
-f at code 255 at ss_hot is 2.624 GHz (at least 2.60), and the largest step is 7.17 MHz at
-ff_cold near code 0 (at most 8.0).
+Against the acceptance conditions: f at code 0 at ff_cold is 2.045 GHz (at most 2.20),
+f at code 255 at ss_hot is 2.615 GHz (at least 2.60), and the largest step is 7.14 MHz at
+ff_cold near code 0 (at most 8.0). Before the current cuts the figures were 2.034 GHz,
+2.624 GHz and 7.17 MHz (run lo-2026-12-22).
 
-The top of the sweep is 3.491 GHz at ff_cold and 3.062 GHz at tt. Both are set by the
+The top of the sweep is 3.500 GHz at ff_cold and 3.061 GHz at tt. Both are set by the
 process spread at code 255: with f at code 255 at ss_hot held at the 2.60 GHz acceptance
-figure, the top at ff_cold is 2.60 GHz times the ratio of the two, about 1.33 today. The
+figure, the top at ff_cold is 2.60 GHz times the ratio of the two, about 1.34 today. The
 variants of run bias-study-2026-12-22 moved the top by less than 0.2 GHz (3.45 to
 3.64 GHz), because the resistor corners take most of the reference's process tracking back.
 Stronger tracking needs a reference that the resistor corners do not pull back, and the
@@ -214,13 +215,14 @@ specification pairs wcs resistors with ss and bcs with ff for every resistor of 
 it would be a reference of a different kind, with its own review. Until then the output chain must hold its duty near 3.5 GHz (design review R3-6).
 
 The range rows hold at the true temperature ends as well (``benches/drift_study.py code``,
-run drift-study-2026-12-22, 1.2 V). At ff and 85 C, code 0 gives 2.057 GHz with bcs
-resistors and 1.951 GHz with typical ones, against 2.25 GHz; the first bias gave 2.657 GHz
-there, because it sped up when hot. At ss and -20 C, code 255 gives 2.688 GHz with wcs
-resistors and 2.762 GHz with typical ones, against 2.55 GHz.
+1.2 V). At ff and 85 C, code 0 gives 2.074 GHz with bcs resistors (run
+drift-study-cuts-2026-12-22; 1.951 GHz with typical ones before the cuts, run
+drift-study-2026-12-22), against 2.25 GHz; the first bias gave 2.657 GHz there, because it
+sped up when hot. At ss and -20 C, code 255 gives 2.670 GHz with wcs resistors (2.762 GHz
+with typical ones before the cuts), against 2.55 GHz.
 
 With the MSB tap halved (64 units: the last 8 of its 16 instances removed from a copy of the
-netlist), f at code 255 at ss_hot falls from 2.624 to 2.481 GHz, below the 2.55 GHz of
+netlist, before the current cuts), f at code 255 at ss_hot falls from 2.624 to 2.481 GHz, below the 2.55 GHz of
 range_high (run drift-study-2026-12-22), so the planted fault msb_starving_halved will fail
 range_high with the present bias. With the first bias it only fell to 2.712 GHz (run
 msb-halved-2026-12-21).
@@ -272,24 +274,28 @@ at the working point.
    * - DAC reference
      - 80 x 1 / 30
      - one instance; unit about 0.1 uA
-   * - MMN, MDN, MMC
+   * - MMN
      - 0.72 / 0.25
-     - NMOS master, dump diode, NMOS copy into the PMOS master
+     - NMOS master
+   * - MMC
+     - 0.36 / 0.25
+     - NMOS copy at half the master current, into the PMOS master
    * - MMP
-     - 1.6 / 0.25
+     - 0.76 / 0.25
      - PMOS master
 
 The sizes come from the six variants of run bias-study-2026-12-22, each judged by its
 frequency plan, its drift at the five corners and its worst sample of ten at ff_cold. The
 plan's stand-in sizes (variant A) met every row, but left the IREF diode at 46.8 mV and the
 NMOS master copy at 49.5 mV of saturation margin. Narrower IREF units and a wider PMOS
-master (variant F, drawn) fix both and lower the top of the sweep by 58 MHz. The share of
+master (variant F) fix both and lower the top of the sweep by 58 MHz. The PMOS master copy
+was then halved (section Current cuts), which keeps VBP and the margins. The share of
 IREF moves the drift between the two ends of the temperature range (0.4 uA: hot end 44 MHz
 low at fs; 1.2 uA: cold end 49 MHz low in one ff sample), and 0.8 uA balances them. Masters
 of two fingers at twice the DAC current gained 2 MHz on the worst sample, which does not pay
 for 55 uA, and masters at 0.2 um left the hot end 47 to 67 MHz low.
 
-.. list-table:: Drift bench on the schematic, code picked for 2.358 GHz at 27 C (run lo-2026-12-22)
+.. list-table:: Drift bench on the schematic, code picked for 2.358 GHz at 27 C (run lo-cuts-2026-12-22)
    :header-rows: 1
 
    * - corner
@@ -299,53 +305,58 @@ for 55 uA, and masters at 0.2 um left the hot end 47 to 67 MHz low.
      - LO at 85 C (GHz)
    * - tt
      - 88
-     - 2.3390
-     - 2.3575
-     - 2.3440
+     - 2.3357
+     - 2.3560
+     - 2.3455
    * - ss_hot (ss, wcs, 9.8 uA)
-     - 140
-     - 2.3687
-     - 2.3577
-     - 2.3235
+     - 145
+     - 2.3661
+     - 2.3598
+     - 2.3301
    * - ff_cold (ff, bcs, 10.2 uA)
-     - 44
-     - 2.3370
-     - 2.3595
+     - 42
      - 2.3341
+     - 2.3578
+     - 2.3382
    * - sf
-     - 54
-     - 2.3359
-     - 2.3590
-     - 2.3599
+     - 56
+     - 2.3327
+     - 2.3576
+     - 2.3615
    * - fs
-     - 124
-     - 2.3534
-     - 2.3573
-     - 2.3199
+     - 123
+     - 2.3539
+     - 2.3596
+     - 2.3251
 
-Every nominal part stays within 38.1 MHz of 2.358 GHz (fs at 85 C), inside the +/-45 MHz
-window. The plan's +/-30 MHz aim for the nominal parts is missed at ss and fs when hot, by
-4.5 and 8.1 MHz. Over ten samples at ff_cold, each trimmed on its
-own, the codes run from 26 to 92 and the worst sample lands 39.6 MHz low at -20 C (sample 9),
-1.6 MHz past the +/-38 MHz aim for the worst sample and 5.4 MHz inside the row.
+Every nominal part stays within 32.9 MHz of 2.358 GHz (fs at 85 C), inside the +/-45 MHz
+window; the plan's +/-30 MHz aim for the nominal parts is missed by 2.9 MHz there. Over ten
+samples at ff_cold, each trimmed on its own, the codes run from 22 to 95 and the worst sample
+lands 33.1 MHz low at -20 C (sample 7), inside the +/-38 MHz aim for the worst sample. Before
+the current cuts the same bench gave 38.1 MHz (fs, 85 C) and 39.6 MHz (a sample at -20 C,
+run lo-2026-12-22). With the cuts the hot ends at ss and fs came up by 5 to 7 MHz and the
+cold ends at tt and ff went down by about 3 MHz; the samples are other parts, since removing
+the dump diode changes the order of the draws.
 
-The worst crossing the review found, ff transistors with wcs resistors, fails by a hair:
-over ten samples at 10.2 uA (``benches/drift_study.py drift --process ff --res wcs --iref
-10.2e-6 --samples 10``, run drift-study-2026-12-22) the codes run from 64 to 142 and sample 9
-lands 46.9 MHz low at -20 C (2.3111 GHz), 1.9 MHz outside the window; a second sample is
-43.4 MHz low. Sample 9 comes from the same seed as the worst sample of the drift_mc row,
-which lands 39.6 MHz low with bcs resistors. This crossing is not a row corner, so it is a
-listed miss and stays open in the crossing study. In every variant of run bias-study-2026-12-22 the cold
-end at ff and the hot end at ss and fs moved against each other, so the share of IREF cannot
-buy it back without losing the hot end; a reference whose temperature slope is curved, or
-less mismatch in the drift's sources, is what is left.
+The worst crossing the review found, ff transistors with wcs resistors, now stays inside the
+window. Over ten samples at 10.2 uA (``benches/drift_study.py drift --process ff --res wcs
+--iref 10.2e-6 --samples 10``, run drift-study-cuts-2026-12-22) the codes run from 58 to 145
+and the worst sample lands 40.1 MHz low at -20 C (2.3179 GHz), 2.1 MHz past the +/-38 MHz aim
+and 4.9 MHz inside the window. Before the current cuts the same run left one sample 46.9 MHz
+low, 1.9 MHz outside the window (run drift-study-2026-12-22). In every variant of run
+bias-study-2026-12-22 the cold end at ff and the hot end at ss and fs moved against each
+other, so the share of IREF cannot buy more margin at one end without losing it at the
+other; a reference whose temperature slope is curved, or less mismatch in the drift's
+sources, is what is left.
 
 Every sample's 27 C code stays well inside 8 to 247, so no part is pinned at an end of the
-range: over ten samples the codes run from 69 to 139 at tt, 127 to 190 at ss with wcs
-resistors, 38 to 98 at sf, 26 to 92 at ff_cold and 64 to 142 at ff with wcs resistors
-(``benches/drift_study.py drift --samples 10`` at each, run drift-study-2026-12-22; ff_cold
-from run lo-2026-12-22). The same samples stay within 30.1 MHz of the target at tt, 35.0 MHz
-at ss and 34.8 MHz at sf.
+range: over ten samples the codes run from 68 to 146 at tt, 118 to 211 at ss with wcs
+resistors, 35 to 108 at sf, 22 to 95 at ff_cold and 58 to 145 at ff with wcs resistors
+(``benches/drift_study.py drift --samples 10`` at each, run drift-study-cuts-2026-12-22;
+ff_cold from run lo-cuts-2026-12-22). The same samples stay within 32.3 MHz of the target at
+tt and 35.9 MHz at sf, but one sample at ss ends 44.3 MHz low at 85 C, 0.7 MHz inside the
+window. The drift_mc row holds mismatch only at ff_cold, so this is a listed weakness: the
+ss and fs hot end is the side that the cuts and the variants have left tightest.
 
 The drift bench (``benches/drift.py``, a command bench of ``signoff/lo.toml``) includes
 signoff's header, then its own ``.temp`` line, which ngspice takes over the header's. It picks
@@ -356,26 +367,57 @@ time; ``tests/test_drift_bench.py`` checks that, and holds the bench's 85 C run 
 -20 C header against a deck written for 85 C alone.
 
 M2 and every mirror device keep at least 54.5 mV between Vds and their saturation voltage
-at ss and ff, -20 and 85 C, codes 0 and 255 (``benches/headroom.py``, run
-bias-checks-2026-12-22); the least margins are M2's at ss and -20 C and the IREF diode's at
+at ss and ff, -20 and 85 C, codes 0 and 255 (``benches/headroom.py``, runs
+bias-checks-2026-12-22 and, after the current cuts, cuts-2026-12-22); the least margins are M2's at ss and -20 C and the IREF diode's at
 ff and 85 C (65.7 mV). The check reads the PSP model's own saturation voltage (vdss). Its
 test holds that figure against the knee of a standalone sweep for a DAC unit; for M2, which
 runs in moderate inversion, and for the short NMOS master copy the knee comparison does not
 hold, so their vdss has no second check (listed misses in ``tests/test_headroom.py``).
 
 After VDD ramps from 0 to 1.2 V in 1 us with EN low, the DAC current reaches 1 % of its
-final value in 11.8 us at ff_cold and 14.6 us at ss_hot, the slowest corner (``benches/powerup.py``,
-run bias-checks-2026-12-22). The time is set by the DAC's gate line, 511 units slewed and
-settled by the 8.4 uA of its reference, and hardly depends on the code. The target of 20 us
-holds on the schematic without a start-up path; the datasheet will give the extracted time
-as the wait between power-good and EN.
+final value in 11.8 to 17.2 us, slowest at ss_hot and code 0 (``benches/powerup.py``, run
+cuts-2026-12-22). The time is set by the DAC's gate line, 511 units slewed and settled by the
+8.4 uA of its reference. With the taps dumped it hardly depended on the code (11.8 to
+14.6 us, run bias-checks-2026-12-22); with unused taps switched off, low codes take up to
+2.6 us longer. The target of 20 us holds on the schematic without a start-up path; the
+datasheet will give the extracted time as the wait between power-good and EN.
 
-At the tt code for 2.358 GHz (code 88), the ring draws 100.3 uA, the masters 26.5 uA, the
-DAC 53.7 uA (8.4 uA of it through the reference diode, set by M2 and the IREF copy) and the
-rest of the bias 0.9 uA, 181.4 uA in all from VDD with IREF from its own source
-(``benches/current_split.py``, run bias-checks-2026-12-22). The plan counted 167 uA; the
-ring takes 14 uA more. With EN low 81.0 uA still flows, because the bias, the DAC and both
-masters stay on. The cuts of the current budget come with the output chain.
+At the tt code for 2.358 GHz (code 88), the ring draws 100.3 uA, the masters 13.0 uA, the
+DAC 36.1 uA (8.4 uA of it through the reference diode, set by M2 and the IREF copy) and the
+rest of the bias 0.9 uA, 150.2 uA in all from VDD with IREF from its own source
+(``benches/current_split.py``, run cuts-2026-12-22). Before the current cuts the same parts
+drew 181.4 uA, against the plan's 167 uA; the ring takes 14 uA more than the plan counted.
+With EN low 50.0 uA still flows, because the bias, the DAC and both masters stay on.
+
+Current cuts
+------------
+
+The plan's current budget at 2.36 GHz did not close (design review R3-2), so the core current
+is cut before the output chain is frozen. Two cuts are drawn; together they save 31.2 uA at
+the tt code for 2.358 GHz, and ring, masters, DAC and bias now draw 150.2 uA (run
+cuts-2026-12-22).
+
+.. list-table:: Current cuts at the tt code for 2.358 GHz (run cuts-2026-12-22)
+   :header-rows: 1
+
+   * - cut
+     - saving
+     - cost
+   * - unused taps switched off: the DAC's DUMP pin on VDD instead of a dump diode
+     - 17.6 uA (DAC 53.7 to 36.1 uA)
+     - DAC settling after a code step: up to 12.8 us for a full-scale step (ss_hot), 0.67 us
+       for the MSB carry and about 20 ns for one LSB, against at most 0.68 us with dumped
+       taps; range, step and drift unchanged within the differences below
+   * - PMOS master copy at half current: NMOS copy 0.36 / 0.25 um, PMOS master 0.76 / 0.25 um
+     - 13.5 uA (masters 26.5 to 13.0 uA)
+     - at 0.8 um the PMOS master lost 13 MHz at tt and 23 MHz at ss_hot code 255, so it was
+       trimmed back to 0.76 um; f at code 255 at ss_hot is 2.615 GHz against 2.624 GHz before,
+       and the drift's hot ends came up by 5 to 7 MHz
+
+The calibration waits out the DAC's settling after each trial code: 15 us covers every step
+measured. The third cut, DAC units at half current with the masters' mirror ratio doubled,
+was tried and not drawn: the nominal part at ss and fs ended 46 MHz low at 85 C, outside the
+window, and one sample of ten at ff_cold was pinned at code 0 (run cuts-2026-12-22).
 
 Calibration
 -----------
@@ -388,7 +430,9 @@ random monotonic tables, and show that a falling carry step can leave two codes 
 near.
 
 Held against the full sweep at tt (run tune-full-tt-2026-12-22), the routine picks the same
-code as the sweep's nearest, 88 at 2.3575 GHz, where the condition was one LSB.
+code as the sweep's nearest, 88 at 2.3575 GHz, where the condition was one LSB. The full
+sweep at the five corners (run tune-full-2026-12-22, before the current cuts) finds the same
+smallest and largest steps and the same ends as the short form of run lo-2026-12-22.
 
 Carry steps under mismatch
 --------------------------
@@ -409,7 +453,8 @@ The plan allows 50 CPU-minutes for the lo configuration, so that the whole CI ru
 60 minutes on two cores. One transient costs about 4.1 CPU-seconds on the schematic netlist
 (6 ns settling, 10 periods measured, time step capped at 10 ps, one thread). Run
 lo-2026-12-22 took 43.5 CPU-minutes: 195 transients in the tune bench, 280 in the carry
-bench and 165 in the drift bench. To get there from the 102 CPU-minutes of the first run
+bench and 165 in the drift bench; with the current cuts, run lo-cuts-2026-12-22 took 45.1
+CPU-minutes on a shared machine. To get there from the 102 CPU-minutes of the first run
 with the new bias, the tune short form was cut to codes 0 to 16, both sides of every major
 carry and codes 240 to 255 (39 codes), the carry bench to the 14 codes of the major carries,
 the settling to 6 ns, and the DAC reference and base were drawn as one instance each. The
@@ -425,9 +470,94 @@ at the tt trim code, too much for the drift rows.
 Output chain
 ------------
 
-The output chain (I1, I1B, node A, I2 for LO and the always-on transmission gate for LOB)
-is the next piece of work; at schematic level a stand-in of aquit_lo_inv and two
-aquit_lo_buf cells stands in for it. Besides the duty rows, LO and LOB must be
-complementary: the tune bench will print the LO-to-LOB skew at the rising and at the
-falling edge for every corner, and the skew row holds it to at most 10 ps. Duty rows alone
-cannot see a skew: two outputs of 50 % duty 60 ps apart pass all four.
+The output chain (I1, I1B, node A, I2 for LO and the always-on transmission gate for LOB,
+with dummy loads like I1 on N1 and N2) is not drawn yet; at schematic level a stand-in of
+aquit_lo_inv and two aquit_lo_buf cells stands in for it, and the tune, carry and drift
+benches measure at I1's output. Besides the duty rows, LO and LOB must be complementary:
+the skew row holds the LO-to-LOB skew at either edge to at most 10 ps, since two outputs of
+50 % duty 60 ps apart pass all four duty rows.
+
+Five chains were tried on the schematic with the cuts (``benches/chain_study.py``, run
+chain-study-2026-12-22), at codes 0, 88 and 255 at the five corners. None meets duty, skew
+and swing over the sweep:
+
+.. list-table:: Output chain attempts (widths NMOS / PMOS in um, all 0.13 um long)
+   :header-rows: 1
+
+   * - I1 and dummy loads
+     - I1B
+     - I2
+     - gate
+     - LO duty (%)
+     - LOB duty (%)
+     - skew (ps)
+     - LOB swing at code 255 (V)
+     - VDD at tt code 88 (uA)
+   * - 0.6 / 1.2
+     - 2 / 4
+     - 3 / 6
+     - 2 / 4
+     - 38.7 to 46.3
+     - 52.5 to 61.7
+     - 9.7 to 23.1
+     - 0.15 to 1.09 at ss_hot
+     - 424.8 (1.98 GHz)
+   * - 0.3 / 0.7
+     - 2 / 3
+     - 1.5 / 3.5
+     - 1 / 1
+     - 41.1 to 76.4
+     - 18.7 to 59.8
+     - 0.4 to 28.1
+     - 0.10 to 0.64 at ss_hot
+     - 366.9 (2.29 GHz)
+   * - 0.3 / 0.9
+     - 1 / 2.5
+     - 1.5 / 3.5
+     - 1 / 1
+     - 40.9 to 60.5
+     - 32.9 to 60.5
+     - 0.1 to 30.3
+     - 0.22 to 0.73 at ss_hot
+     - 342.8 (2.21 GHz)
+   * - 0.3 / 0.9
+     - 1.5 / 3.5
+     - 1.5 / 3.5
+     - 1.5 / 2
+     - 41.7 to 80.4
+     - 30.1 to 60.0
+     - 4.5 to 38.4
+     - 0.08 to 0.76 at ss_hot
+     - 380.8 (2.22 GHz)
+   * - 0.4 / 1.2, gate loads
+     - 2 / 4.5
+     - 1.5 / 3.5
+     - 2 / 2.5
+     - 42.3 to 72.9
+     - 35.1 to 59.1
+     - 3.7 to 44.3
+     - 0.03 to 0.87 at ss_hot
+     - 398.0 (2.14 GHz)
+
+What the attempts show:
+
+- The ring node itself sits at 51 to 55 % at VDD/2 at every corner. I1 with a PMOS of three
+  times its NMOS keeps A1 within 6.5 points of 50 %, against 11 points with a ratio of 2.3.
+- Most of the duty error arises at node A. I1B drives I2's input and, through the gate, LOB's
+  30 fF, so A's rising edge is long, and at the short periods of code 255 (2.5 to 3.4 GHz) A
+  spends less than half the period above VDD/2: LO's duty rises to 60 to 80 % at ss_hot and sf
+  while LOB's falls.
+- A stronger I1B and gate swing LOB further, but need a larger I1, which loads the ring: the
+  chains slow the ring by 3 to 16 % at tt code 88 (1.98 to 2.29 GHz against 2.356 GHz with the
+  stand-in), the more the fuller LOB swings, so the DAC would need more current to keep
+  range_high at ss_hot (2.24 to 2.55 GHz at code 255 with these chains), and the current at
+  2.36 GHz would pass 400 uA.
+- The skew follows the gate against I2: a weak gate leaves LOB late on one edge, a strong one
+  on the other, and at sf and fs the two edges differ by 10 to 30 ps.
+
+The top of the sweep is the hard part, as the review found (R3-6). The duty rows hold over
+the whole sweep, and the sweep reaches 3.5 GHz at ff_cold because the resistor corners take
+back the reference's process tracking (section Frequency plan). The next attempts are a
+chain with a fourth stage for LOB in place of the gate (outside the plan's topology, so it
+needs a review), and a reference that lowers the top of the sweep. The duty, skew and
+supply_current rows stay open until then.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {reference mirror} -1100 -700 0 0 0.4 0.4 {}
-T {DAC} -500 -700 0 0 0.4 0.4 {}
+T {DAC, unused taps switched off (DUMP on VDD)} -500 -700 0 0 0.4 0.4 {}
 T {master branches} -40 -700 0 0 0.4 0.4 {}
 T {ring} 500 -700 0 0 0.4 0.4 {}
 T {dummy loads, I1 and I1B} 500 -250 0 0 0.4 0.4 {}
@@ -21,7 +21,7 @@ N -780 -560 -740 -560 {lab=VSS}
 N -380 -580 -380 -600 {lab=VDD}
 N -520 -540 -540 -540 {lab=VG}
 N -240 -540 -220 -540 {lab=OUT}
-N -240 -520 -220 -520 {lab=DUMP}
+N -240 -520 -220 -520 {lab=VDD}
 N -520 -520 -540 -520 {lab=B0}
 N -520 -500 -540 -500 {lab=B1}
 N -520 -480 -540 -480 {lab=B2}
@@ -42,10 +42,6 @@ N 20 -590 20 -610 {lab=OUT}
 N 20 -530 20 -510 {lab=VSS}
 N -20 -560 -40 -560 {lab=OUT}
 N 20 -560 60 -560 {lab=VSS}
-N 220 -590 220 -610 {lab=DUMP}
-N 220 -530 220 -510 {lab=VSS}
-N 180 -560 160 -560 {lab=DUMP}
-N 220 -560 260 -560 {lab=VSS}
 N 20 -330 20 -350 {lab=VBP}
 N 20 -270 20 -250 {lab=VSS}
 N -20 -300 -40 -300 {lab=OUT}
@@ -259,7 +255,7 @@ C {aquit_lo_dac.sym} -380 -380 0 0 {name=XDAC}
 C {devices/lab_pin.sym} -380 -600 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -540 -540 0 0 {name=l10 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} -220 -540 0 1 {name=l11 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -220 -520 0 1 {name=l12 sig_type=std_logic lab=DUMP}
+C {devices/lab_pin.sym} -220 -520 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -540 -520 0 0 {name=l13 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} -540 -500 0 0 {name=l14 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} -540 -480 0 0 {name=l15 sig_type=std_logic lab=B2}
@@ -288,21 +284,9 @@ C {devices/lab_pin.sym} 20 -610 0 1 {name=l29 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -40 -560 0 0 {name=l31 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 60 -560 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MDN
-l=0.25u
-w=0.72u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -610 0 1 {name=l33 sig_type=std_logic lab=DUMP}
-C {devices/lab_pin.sym} 220 -510 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 160 -560 0 0 {name=l35 sig_type=std_logic lab=DUMP}
-C {devices/lab_pin.sym} 260 -560 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MMC
 l=0.25u
-w=0.72u
+w=0.36u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -314,7 +298,7 @@ C {devices/lab_pin.sym} -40 -300 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 60 -300 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MMP
 l=0.25u
-w=1.6u
+w=0.76u
 ng=1
 m=1
 model=sg13_lv_pmos

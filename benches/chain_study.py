@@ -1,0 +1,139 @@
+"""Output chain candidates on a copy of the aquit_lo schematic: duty, skew, swing and current at LO and LOB.
+
+The stand-in chain (I1, I1B, I2 and the dummy loads) is replaced by inverters and a
+transmission gate of the given widths (um, L = 0.13 um), for example:
+    benches/chain_study.py '{"i1": [0.3, 0.9], "i1b": [1, 2.5], "i2": [1.5, 3.5], "tg": [1, 1]}'
+"dummy": "gate" loads N1 and N2 with the gates of an I1-sized pair instead of two more I1.
+"""
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import drift_study  # noqa: E402
+from aquit.measure import crossings, duty, frequency, read_wrdata  # noqa: E402
+
+CORNERS = {"tt": ("tt", "typ", 27, 10e-6), "ss_hot": ("ss", "wcs", 85, 9.8e-6),
+           "ff_cold": ("ff", "bcs", -20, 10.2e-6), "sf": ("sf", "typ", 27, 10e-6),
+           "fs": ("fs", "typ", 27, 10e-6)}
+SETTLE = 6e-9
+PERIODS = 10
+STANDIN = (r"^XD1 .*\n", r"^XD2 .*\n", r"^XI1 .*\n", r"^XI1B .*\n", r"^XI2 .*\n")
+
+
+def netlist(text, chain):
+    """The aquit_lo netlist with its stand-in chain replaced by the candidate."""
+    for pattern in STANDIN:
+        text, count = re.subn(pattern, "", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"the netlist has no single line {pattern!r}")
+    cells = []
+    for name, (wn, wp) in (("c_i1", chain["i1"]), ("c_i1b", chain["i1b"]), ("c_i2", chain["i2"])):
+        cells.append(f".subckt {name} IN OUT VDD VSS\nXN OUT IN VSS VSS sg13_lv_nmos w={wn}u l=0.13u\n"
+                     f"XP OUT IN VDD VDD sg13_lv_pmos w={wp}u l=0.13u\n.ends")
+    wn, wp = chain["tg"]
+    cells.append(f".subckt c_tg A Y VDD VSS\nXN Y VDD A VSS sg13_lv_nmos w={wn}u l=0.13u\n"
+                 f"XP Y VSS A VDD sg13_lv_pmos w={wp}u l=0.13u\n.ends")
+
+    lines = ["XI1 N3 A1 VDD VSS c_i1", "XI1B A1 A VDD VSS c_i1b", "XI2 A LO VDD VSS c_i2",
+             "XTG A LOB VDD VSS c_tg"]
+    if chain.get("dummy", "inv") == "inv":
+        lines += ["XD1 N1 ND1 VDD VSS c_i1", "XD2 N2 ND2 VDD VSS c_i1"]
+    else:
+        wn, wp = chain["i1"]
+        for node in ("N1", "N2"):
+            lines += [f"XDN{node} VSS {node} VSS VSS sg13_lv_nmos w={wn}u l=0.13u",
+                      f"XDP{node} VDD {node} VDD VDD sg13_lv_pmos w={wp}u l=0.13u"]
+    start = text.index(".subckt aquit_lo ")
+    end = text.index(".ends", start)
+    return text[:end] + "\n".join(lines) + "\n" + text[end:] + "\n" + "\n".join(cells) + "\n"
+
+
+def skews(t, lo, lob, start):
+    """Largest |LO rise - nearest LOB fall| and |LO fall - nearest LOB rise| after start."""
+    found = []
+    for lo_edge, lob_edge in (("rise", "fall"), ("fall", "rise")):
+        ours = crossings(t, lo, 0.6, lo_edge)
+        theirs = crossings(t, lob, 0.6, lob_edge)
+        ours = ours[ours > start][:PERIODS]
+        found.append(max(np.min(np.abs(theirs - edge)) for edge in ours))
+    return found
+
+
+def run(job):
+    text, chain, corner, code, root = job
+    process, res, temp, iref = CORNERS[corner]
+    folder = pathlib.Path(tempfile.mkdtemp(prefix=f"{corner}_{code}_", dir=root))
+    shutil.copy(drift_study.MODELS.parent / ".spiceinit", folder)
+    (folder / "aquit_lo.spice").write_text(netlist(text, chain))
+    head = drift_study.header(folder, process, res, temp, iref, 1.2, 0)
+    stop = SETTLE + 12 / 1.1e9
+    lines = [f"* output chain {corner} code {code}", f".include {head}", ".include aquit_lo.spice",
+             "Vsup VDD 0 1.2", "Viref VIREF 0 1.2", f"Iref VIREF IREF {iref}", "Ven EN 0 pwl(0 0 20p 1.2)",
+             "Clo LO 0 30f", "Clob LOB 0 30f"]
+    lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]
+    lines += ["xdut VDD 0 IREF EN " + " ".join(f"CODE{bit}" for bit in range(8)) + " LO LOB aquit_lo",
+              ".control", "set num_threads=1", f"tran 2p {stop:g} 0 10p", "set wr_singlescale",
+              "wrdata waves.txt v(lo) v(lob) i(vsup) v(xdut.n3) v(xdut.a1) v(xdut.a)", ".endc", ".end"]
+    (folder / "chain.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"), timeout=900)
+    if done.returncode:
+        raise RuntimeError(f"{corner} code {code}: ngspice exit {done.returncode}")
+    t, lo, lob, supply, n3, a1, a = read_wrdata(folder / "waves.txt", 7)
+
+    # the supply over whole periods of LO
+    rises = crossings(t, lo, 0.6, "rise")
+    rises = rises[rises > SETTLE][:PERIODS + 1]
+    inside = (t >= rises[0]) & (t <= rises[-1])
+    idd = -np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    after = t > SETTLE
+    found = dict(corner=corner, code=code, f=frequency(t, lo, 0.6, SETTLE, PERIODS)[0],
+                 skew=skews(t, lo, lob, SETTLE), idd=idd, lo=(lo[after].min(), lo[after].max()),
+                 lob=(lob[after].min(), lob[after].max()))
+    for name, wave in (("LO", lo), ("LOB", lob), ("N3", n3), ("A1", a1), ("A", a)):
+        found[name] = duty(t, wave, 0.6, SETTLE, PERIODS)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("chain", type=json.loads, help="widths of i1, i1b, i2 and tg, as JSON")
+    parser.add_argument("--codes", default="88,255")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "aquit_lo.spice"))
+    options = parser.parse_args(argv)
+    text = pathlib.Path(options.netlist).read_text()
+    codes = [int(code) for code in options.codes.split(",")]
+    corners = options.corners.split(",")
+
+    print(f"chain {json.dumps(options.chain)}\n")
+    print("| corner | code | f (GHz) | LO duty | LOB duty | skew rise / fall (ps) | N3 / A1 / A duty | "
+          "LO swing (V) | LOB swing (V) | VDD (uA) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    with tempfile.TemporaryDirectory() as root, ProcessPoolExecutor(options.workers) as pool:
+        jobs = [(text, options.chain, corner, code, root) for corner in corners for code in codes]
+        for r in pool.map(run, jobs):
+            print(f"| {r['corner']} | {r['code']} | {r['f'] / 1e9:.3f} | {r['LO']:.1f} | {r['LOB']:.1f} | "
+                  f"{r['skew'][0] * 1e12:.1f} / {r['skew'][1] * 1e12:.1f} | "
+                  f"{r['N3']:.1f} / {r['A1']:.1f} / {r['A']:.1f} | {r['lo'][0]:.2f} to {r['lo'][1]:.2f} | "
+                  f"{r['lob'][0]:.2f} to {r['lob'][1]:.2f} | {r['idd'] * 1e6:.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

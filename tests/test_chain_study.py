@@ -1,0 +1,50 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import chain_study  # noqa: E402
+
+PERIOD = 400e-12
+CHAIN = {"i1": [0.3, 0.9], "i1b": [1, 2.5], "i2": [1.5, 3.5], "tg": [1, 1]}
+
+
+def pair(fall_late, rise_late, periods=20, edge=20e-12, start=100e-12):
+    """LO, and LOB that falls fall_late after each LO rise and rises rise_late after each LO fall."""
+    lo_corners, lo_levels, lob_corners, lob_levels = [], [], [], []
+    for n in range(periods):
+        rise = start + n * PERIOD
+        fall = rise + PERIOD / 2
+        lo_corners += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        lo_levels += [0.0, 1.2, 1.2, 0.0]
+        lob_corners += [rise + fall_late - edge / 2, rise + fall_late + edge / 2,
+                        fall + rise_late - edge / 2, fall + rise_late + edge / 2]
+        lob_levels += [1.2, 0.0, 0.0, 1.2]
+    t = np.linspace(0, periods * PERIOD, 40001)
+    return t, np.interp(t, lo_corners, lo_levels), np.interp(t, lob_corners, lob_levels)
+
+
+# hand calculation: the skew at LO's rise is LOB's fall delay, at LO's fall its rise delay
+@pytest.mark.parametrize("fall_late,rise_late", [(7e-12, 3e-12), (3e-12, -7e-12)])
+def test_skews_in_both_orders(fall_late, rise_late):
+    t, lo, lob = pair(fall_late, rise_late)
+    rise, fall = chain_study.skews(t, lo, lob, chain_study.SETTLE)
+    assert rise == pytest.approx(abs(fall_late), abs=0.2e-12)
+    assert fall == pytest.approx(abs(rise_late), abs=0.2e-12)
+
+
+def test_netlist_replaces_the_stand_in():
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    found = chain_study.netlist(text, CHAIN)
+    assert "aquit_lo_buf" not in found.split(".ends")[0]
+    for line in ("XI1 N3 A1 VDD VSS c_i1", "XTG A LOB VDD VSS c_tg", "XD1 N1 ND1 VDD VSS c_i1"):
+        assert line in found
+
+
+def test_netlist_without_a_stand_in_fails():
+    with pytest.raises(ValueError):
+        chain_study.netlist(".subckt aquit_lo VDD VSS\n.ends\n", CHAIN)
