@@ -4,6 +4,8 @@ The stand-in chain (I1, I1B, I2 and the dummy loads) is replaced by inverters an
 transmission gate of the given widths (um, L = 0.13 um), for example:
     benches/chain_study.py '{"i1": [0.3, 0.9], "i1b": [1, 2.5], "i2": [1.5, 3.5], "tg": [1, 1]}'
 "dummy": "gate" loads N1 and N2 with the gates of an I1-sized pair instead of two more I1.
+"lob": "gate_inv" tries the chain outside the plan's topology in which I1 drives I2A, then I2
+for LO, and the gate, then an inverter I3 of I2's size for LOB; i1b then sizes I2A.
 """
 
 import argparse
@@ -48,8 +50,12 @@ def netlist(text, chain):
     cells.append(f".subckt c_tg A Y VDD VSS\nXN Y VDD A VSS sg13_lv_nmos w={wn}u l=0.13u\n"
                  f"XP Y VSS A VDD sg13_lv_pmos w={wp}u l=0.13u\n.ends")
 
-    lines = ["XI1 N3 A1 VDD VSS c_i1", "XI1B A1 A VDD VSS c_i1b", "XI2 A LO VDD VSS c_i2",
-             "XTG A LOB VDD VSS c_tg"]
+    if chain.get("lob", "gate") == "gate":
+        lines = ["XI1 N3 A1 VDD VSS c_i1", "XI1B A1 A VDD VSS c_i1b", "XI2 A LO VDD VSS c_i2",
+                 "XTG A LOB VDD VSS c_tg"]
+    else:
+        lines = ["XI1 N3 A1 VDD VSS c_i1", "XI2A A1 A VDD VSS c_i1b", "XI2 A LO VDD VSS c_i2",
+                 "XTG A1 G VDD VSS c_tg", "XI3 G LOB VDD VSS c_i2"]
     if chain.get("dummy", "inv") == "inv":
         lines += ["XD1 N1 ND1 VDD VSS c_i1", "XD2 N2 ND2 VDD VSS c_i1"]
     else:

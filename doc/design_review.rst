@@ -355,9 +355,9 @@ two name what this repository ran.
      - Open. The top of the sweep is 3.500 GHz at ff_cold and 3.061 GHz at tt (run
        lo-cuts-2026-12-22). No variant of run bias-study-2026-12-22 brought it below
        3.45 GHz, because the resistor corners of ss_hot and ff_cold undo most of the
-       reference's process tracking. The core cuts are drawn (R3-2). Five chains on the
+       reference's process tracking. The core cuts are drawn (R3-2). Eight chains on the
        schematic (run chain-study-2026-12-22) miss duty over the sweep (best LO 38.7 to
-       46.3 %, LOB 52.5 to 61.7 %) and skew (worst 23 to 44 ps), and every chain tried slows
+       46.3 %, LOB 52.5 to 61.7 %) and skew (worst 23 to 70 ps), and every chain tried slows
        the ring so that f at code 255 at ss_hot falls below range_high (2.24 to 2.548 GHz)
        until the DAC current is raised; the attempts and their analysis
        are in the oscillator notes (section Output chain).

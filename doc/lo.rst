@@ -477,9 +477,9 @@ benches measure at I1's output. Besides the duty rows, LO and LOB must be comple
 the skew row holds the LO-to-LOB skew at either edge to at most 10 ps, since two outputs of
 50 % duty 60 ps apart pass all four duty rows.
 
-Five chains were tried on the schematic with the cuts (``benches/chain_study.py``, run
-chain-study-2026-12-22), at codes 0, 88 and 255 at the five corners. None meets duty, skew
-and swing over the sweep:
+Eight chains were tried on the schematic with the cuts (``benches/chain_study.py``, run
+chain-study-2026-12-22), the first five at codes 0, 88 and 255 at the five corners. None meets
+duty, skew and swing over the sweep:
 
 .. list-table:: Output chain attempts (widths NMOS / PMOS in um, all 0.13 um long)
    :header-rows: 1
@@ -538,6 +538,11 @@ and swing over the sweep:
      - 3.7 to 44.3
      - 0.03 to 0.87 at ss_hot
      - 398.0 (2.14 GHz)
+
+Three more chains (same run) did no better: an I1B of 1 / 3.5 um with a 1.5 / 1.5 um gate
+left LO at 35.8 to 45.1 % and LOB at 50.2 to 64.5 % with skews up to 36 ps, and a variant
+outside the plan's topology, in which the gate drives an output inverter for LOB instead of
+LOB itself, left LOB's duty at 29 to 90 % and its skew up to 70 ps.
 
 What the attempts show:
 

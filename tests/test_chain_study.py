@@ -48,3 +48,11 @@ def test_netlist_replaces_the_stand_in():
 def test_netlist_without_a_stand_in_fails():
     with pytest.raises(ValueError):
         chain_study.netlist(".subckt aquit_lo VDD VSS\n.ends\n", CHAIN)
+
+
+def test_netlist_with_an_output_inverter_for_lob():
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    found = chain_study.netlist(text, CHAIN | {"lob": "gate_inv"})
+    for line in ("XI2A A1 A VDD VSS c_i1b", "XTG A1 G VDD VSS c_tg", "XI3 G LOB VDD VSS c_i2"):
+        assert line in found
+    assert "XI1B" not in found
