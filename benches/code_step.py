@@ -2,26 +2,24 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from aquit.measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+import powerup  # noqa: E402
+from aquit.measure import MeasureError, settle_time  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "aquit_lo.spice"
-LIMITS = ROOT / "signoff" / "lo.limits.toml"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = powerup.KIT
 PROBE = "@n.xdut.xmmn.nsg13_lv_nmos[ids]"
 STEPS = ((127, 128), (128, 127), (0, 255), (255, 0), (87, 88))
 STEP_AT = 1e-6
@@ -38,15 +36,8 @@ RELTOL = 1e-5
 FAILURES = re.compile(r"aborted|^Error|Transient op started|iteration limit", re.M | re.I)
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
-def corners():
-    """{name: (process, res, temp, vdd, iref)} from the LO specification."""
-    limits = tomllib.loads(LIMITS.read_text())
-    return {c["name"]: (c["process"], c.get("res", "typ"), c["temp"], c["vdd"], c["params"]["iref"])
-            for c in limits["corner"]}
+SimulationError = powerup.SimulationError
+corners = powerup.corners
 
 
 def bits(code, vdd):
@@ -76,20 +67,7 @@ def deck(netlist, corner, start, end, stop, step, reltol=RELTOL):
 
 def simulate(folder, text, stop):
     """(t, DAC current, {op name: DAC current}, CPU seconds) of one deck."""
-    folder.mkdir(parents=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "code_step.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "code_step.sp"], cwd=folder, env=env,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-
-    out = (folder / "run.log").read_text()
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited with {process.returncode}\n{out[-1500:]}")
+    out, cpu = powerup.run(folder, "code_step.sp", text)
     failure = FAILURES.search(out)
     if failure:
         raise SimulationError(f"ngspice reports {failure.group(0)!r}\n{out[-1500:]}")
@@ -99,14 +77,7 @@ def simulate(folder, text, stop):
         if not match:
             raise SimulationError(f"no operating point {name} printed\n{out[-1500:]}")
         ops[name] = float(match.group(1))
-    try:
-        t, current = read_wrdata(folder / "dac.txt", 2)
-    except MeasureError as error:
-        raise SimulationError(f"{error}\n{out[-1500:]}") from None
-
-    # ngspice writes the rows it has when a transient stops early
-    if t[-1] < stop * (1 - 1e-9):
-        raise SimulationError(f"transient ends at {t[-1]:g} s, not {stop:g} s\n{out[-1500:]}")
+    t, current = powerup.dac_wave(folder, out, stop)
     return t, current, ops, cpu
 
 
@@ -201,17 +172,11 @@ def main(argv=None):
     parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
     args = parser.parse_args(argv)
 
-    known = corners()
-    names = args.corners.split(",") if args.corners else list(known)
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        parser.error(f"unknown corners: {', '.join(unknown)}")
+    known, names = powerup.chosen(parser, args)
     try:
         steps = parse_steps(args.steps)
     except ValueError as error:
         parser.error(str(error))
-    if not args.netlist.is_file():
-        parser.error(f"{args.netlist} is missing; make it with make {args.netlist}")
 
     # runs
     netlist = args.netlist.resolve()

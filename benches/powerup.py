@@ -59,25 +59,25 @@ def deck(netlist, corner, code, stop, step):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, stop):
-    """(t, DAC current, DAC current at the operating point, CPU seconds) of one deck."""
+def run(folder, name, text):
+    """(output, CPU seconds) of the deck text run as name in a new folder."""
     folder.mkdir(parents=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "powerup.sp").write_text(text)
+    (folder / name).write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "powerup.sp"], cwd=folder, env=env,
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=env,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-
+    code = os.waitstatus_to_exitcode(status)
     out = (folder / "run.log").read_text()
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited with {process.returncode}\n{out[-1500:]}")
-    match = re.search(r"^dac_op = (\S+)$", out, re.M)
-    if not match:
-        raise SimulationError(f"no operating point printed\n{out[-1500:]}")
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code}\n{out[-1500:]}")
+    return out, usage.ru_utime + usage.ru_stime
+
+
+def dac_wave(folder, out, stop):
+    """(t, DAC current) that the deck wrote to dac.txt, refused if the transient stopped early."""
     try:
         t, current = read_wrdata(folder / "dac.txt", 2)
     except MeasureError as error:
@@ -86,6 +86,16 @@ def simulate(folder, text, stop):
     # a transient that gives up early still writes what it has
     if t[-1] < stop * (1 - 1e-9):
         raise SimulationError(f"transient ends at {t[-1]:g} s, not {stop:g} s\n{out[-1500:]}")
+    return t, current
+
+
+def simulate(folder, text, stop):
+    """(t, DAC current, DAC current at the operating point, CPU seconds) of one deck."""
+    out, cpu = run(folder, "powerup.sp", text)
+    match = re.search(r"^dac_op = (\S+)$", out, re.M)
+    if not match:
+        raise SimulationError(f"no operating point printed\n{out[-1500:]}")
+    t, current = dac_wave(folder, out, stop)
     return t, current, float(match.group(1)), cpu
 
 
@@ -110,6 +120,18 @@ def case(folder, netlist, name, corner, code, stop, step):
     return name, code, (final, at_op, settle, cpu)
 
 
+def chosen(parser, args):
+    """(corners of the specification, names asked for), refusing unknown names and a missing netlist."""
+    known = corners()
+    names = args.corners.split(",") if args.corners else list(known)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        parser.error(f"unknown corners: {', '.join(unknown)}")
+    if not args.netlist.is_file():
+        parser.error(f"{args.netlist} is missing; make it with make {args.netlist}")
+    return known, names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", help="comma-separated corner names, all of signoff/lo.limits.toml if absent")
@@ -119,16 +141,10 @@ def main(argv=None):
     parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
     args = parser.parse_args(argv)
 
-    known = corners()
-    names = args.corners.split(",") if args.corners else list(known)
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        parser.error(f"unknown corners: {', '.join(unknown)}")
+    known, names = chosen(parser, args)
     codes = [int(code) for code in args.codes.split(",")]
     if not all(0 <= code <= 255 for code in codes):
         parser.error("codes must lie within 0 to 255")
-    if not args.netlist.is_file():
-        parser.error(f"{args.netlist} is missing; make it with make {args.netlist}")
 
     # runs
     netlist = args.netlist.resolve()
