@@ -1,4 +1,4 @@
-"""A plain ngspice deck around the aquit_lo schematic, for checks outside signoff."""
+"""Plain ngspice decks around the aquit_lo schematic, and the runner that reads their RESULT line."""
 
 import os
 import pathlib
@@ -14,9 +14,12 @@ KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 def deck(process, temp, iref, code, stop, measures, res="typ"):
     """EN rises at t = 0 from the operating point; measures are control lines that echo
     'RESULT <values>'."""
+    if not NETLIST.exists():
+        raise FileNotFoundError(f"{NETLIST} is missing; run make layout first")
     lines = [f"* aquit_lo {process} {temp} C code {code}", f".lib cornerMOSlv.lib mos_{process}",
-             f".lib cornerRES.lib res_{res}", f".temp {temp}", f".include {NETLIST}", "Vsup VDD 0 1.2", f"Iref VDD IREF {iref}",
-             "Ven EN 0 pwl(0 0 20p 1.2)", "Clo LO 0 30f", "Clob LOB 0 30f"]
+             f".lib cornerRES.lib res_{res}", f".temp {temp}", f".include {NETLIST}",
+             "Vsup VDD 0 1.2", f"Iref VDD IREF {iref}", "Ven EN 0 pwl(0 0 20p 1.2)",
+             "Clo LO 0 30f", "Clob LOB 0 30f"]
     lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]
     lines += ["xdut VDD 0 IREF EN " + " ".join(f"CODE{bit}" for bit in range(8)) + " LO LOB aquit_lo",
               ".control", "set num_threads=1", f"tran 2p {stop} 0 10p", *measures, ".endc", ".end"]
@@ -30,21 +33,32 @@ def period_measures(name, start):
             f"let {name} = 10 / ({name}_2 - {name}_1)"]
 
 
-def simulate(folder, name, text):
-    """Run one deck in folder and return the numbers of its RESULT line."""
+class DeckError(RuntimeError):
+    pass
+
+
+def simulate(folder, name, text, timeout=900):
+    """Run one deck in folder and return the numbers of its RESULT line; the output goes to
+    name with .out in place of its suffix."""
     folder = pathlib.Path(folder)
-    if not NETLIST.exists():
-        raise FileNotFoundError(f"{NETLIST} is missing; run make layout first")
     if not (folder / ".spiceinit").exists():
         shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     (folder / name).write_text(text)
+    log = folder / f"{pathlib.Path(name).stem}.out"
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    out = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True,
-                         text=True, timeout=600).stdout
-    match = re.search(r"^RESULT (.+)$", out, re.M)
-    if not match:
-        raise RuntimeError(f"{name}: no RESULT line\n{out[-1500:]}")
-    return [float(value) for value in match.group(1).split()]
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise DeckError(f"{name}: ngspice timed out after {timeout} s") from None
+    log.write_text(done.stdout + done.stderr)
+    match = re.search(r"^RESULT (.+)$", done.stdout, re.M)
+    if done.returncode != 0 or not match:
+        raise DeckError(f"{name}: ngspice exit {done.returncode}, no RESULT line; see {log.name}")
+    try:
+        return [float(value) for value in match.group(1).split()]
+    except ValueError:
+        raise DeckError(f"{name}: RESULT {match.group(1)!r} is not numbers") from None
 
 
 def logical_lines(text):

@@ -26,11 +26,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import drift_study  # noqa: E402
+import powerup  # noqa: E402
 from aquit.measure import crossings, duty, frequency, read_wrdata  # noqa: E402
 
-CORNERS = {"tt": ("tt", "typ", 27, 10e-6), "ss_hot": ("ss", "wcs", 85, 9.8e-6),
-           "ff_cold": ("ff", "bcs", -20, 10.2e-6), "sf": ("sf", "typ", 27, 10e-6),
-           "fs": ("fs", "typ", 27, 10e-6)}
+CORNERS = {name: (process, res, temp, iref)
+           for name, (process, res, temp, _, iref) in powerup.corners().items()}
 SETTLE = 6e-9
 PERIODS = 10
 STANDIN = (r"^XD1 .*\n", r"^XD2 .*\n", r"^XI1 .*\n", r"^XI1B .*\n", r"^XI2 .*\n")

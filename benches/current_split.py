@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 import numpy as np
 
@@ -52,11 +53,9 @@ class Corner:
     iref: float
 
 
-CORNERS = {"tt": Corner("tt", "typ", 27, 10.0e-6),
-           "ss_hot": Corner("ss", "wcs", 85, 9.8e-6),
-           "ff_cold": Corner("ff", "bcs", -20, 10.2e-6),
-           "sf": Corner("sf", "typ", 27, 10.0e-6),
-           "fs": Corner("fs", "typ", 27, 10.0e-6)}
+# the corners of the specification
+CORNERS = {c["name"]: Corner(c["process"], c.get("res", "typ"), c["temp"], c["params"]["iref"])
+           for c in tomllib.loads((ROOT / "signoff" / "lo.limits.toml").read_text())["corner"]}
 
 # EN at t = 0, 10 ns to settle, then the mean over 10 periods
 SETTLE = 10e-9

@@ -2,19 +2,16 @@
 
 import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from aquit import lo_deck  # noqa: E402
 from aquit.measure import MeasureError, successive_approximation  # noqa: E402
 
 TARGET = 2.358e9
 TRIM_TEMP = 27
 TEMPS = (-20, 27, 85)
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # the tune bench's timing: EN at t = 0, 6 ns to settle (DR-3), then 10 periods down to 1.5 GHz
 SETTLE = 6e-9
@@ -55,35 +52,18 @@ def deck(header, netlist, temp, code, vdd, iref):
 def simulate(folder, header, netlist, temp, code, vdd, iref):
     """f in Hz of one transient in folder."""
     name = f"drift_{temp}_{code}.sp"
-    (folder / name).write_text(deck(header, netlist, temp, code, vdd, iref))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    (folder / f"{name[:-3]}.out").write_text(done.stdout + done.stderr)
-    match = re.search(r"^RESULT (\S+)\s*$", done.stdout, re.M)
-    if done.returncode != 0 or not match:
-        raise BenchError(f"{name}: ngspice exit {done.returncode}, no frequency; see {name[:-3]}.out")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise BenchError(f"{name}: frequency {match.group(1)!r} is not a number") from None
+        f, = lo_deck.simulate(folder, name, deck(header, netlist, temp, code, vdd, iref))
+    except (lo_deck.DeckError, ValueError) as error:
+        raise BenchError(str(error)) from None
+    return f
 
 
 def run(folder, header, netlist, vdd, iref, temps=TEMPS):
     """(code, {temp: f}) for one part: the code picked at 27 C, then f at each temperature."""
     folder = pathlib.Path(folder)
-    if not (folder / ".spiceinit").exists():
-        shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    trims = {}
-
-    def at_trim(code):
-        trims[code] = simulate(folder, header, netlist, TRIM_TEMP, code, vdd, iref)
-        return trims[code]
-
-    code, f_trim = successive_approximation(at_trim, TARGET)
+    code, f_trim = successive_approximation(
+        lambda trial: simulate(folder, header, netlist, TRIM_TEMP, trial, vdd, iref), TARGET)
     found = {temp: f_trim if temp == TRIM_TEMP else
              simulate(folder, header, netlist, temp, code, vdd, iref) for temp in temps}
     return code, found
