@@ -8,7 +8,7 @@ PY = .venv/bin/python
 # cell schematics, netlisted as .subckt CELL
 CELLS = aquit_mos_array aquit_mos_array_p aquit_guard_sub aquit_guard_nwell \
         aquit_mirror_array aquit_pair aquit_lo_stage aquit_lo_buf aquit_lo_tgate \
-        aquit_lo_inv aquit_lo_dac aquit_lo_stage_en aquit_lo
+        aquit_lo_inv aquit_lo_dac aquit_lo_stage_en aquit_lo_out aquit_lo
 
 # testbenches, netlisted as plain decks
 BENCHES = tb_mirror tb_pair tb_tune tb_tune_short tb_carry

@@ -195,8 +195,8 @@ def lo_stage(kit="ihp-sg13g2", order="rail", wn=(2.0, 0.5), wp=(4.0, 1.0), l=0.1
     return inverter_pair("aquit_lo_stage", *sides, ["IN", "OUT", "VBP", "VBN", "VDD", "VSS"], kit)
 
 
-def lo_inv(kit="ihp-sg13g2", wn=0.3, wp=0.6, l=0.13):
-    """Small inverter: I1 and the dummy loads on the other ring nodes."""
+def lo_inv(kit="ihp-sg13g2", wn=0.42, wp=0.93, l=0.13):
+    """I1, whose threshold meets the ring's swing, and the dummy loads on the other ring nodes."""
     return inverter_pair("aquit_lo_inv", dict(w=wn, l=l, regions=["VSS", "OUT"], gates=["IN"]),
                          dict(w=wp, l=l, regions=["VDD", "OUT"], gates=["IN"]),
                          ["IN", "OUT", "VDD", "VSS"], kit)
@@ -350,7 +350,7 @@ CELLS = {
     "aquit_guard_sub": lambda kit: guard(kit, "sub"),
     "aquit_guard_nwell": lambda kit: guard(kit, "nwell"),
     "aquit_mirror_array": lambda kit: mirror_array(kit),
-    "aquit_lo_dac": lambda kit: mirror_array(kit, reference=80, base=176, name="aquit_lo_dac"),
+    "aquit_lo_dac": lambda kit: mirror_array(kit, reference=62, base=176, name="aquit_lo_dac"),
     "aquit_pair": lambda kit: _pair().matched_pair(kit=kit),
     "aquit_lo_stage": lambda kit: lo_stage(kit),
     "aquit_lo_buf": lambda kit: lo_buf(kit),

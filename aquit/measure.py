@@ -340,3 +340,61 @@ def settle_time(t, values, final, tolerance):
     edge = final + band if values[last] > final else final - band
     before, after = values[last], values[last + 1]
     return float(t[last] + (edge - before) * (t[last + 1] - t[last]) / (after - before))
+
+
+# output pair
+def _nearest(edges, at):
+    """For each time in at, the distance to the nearest of edges."""
+    if edges.size == 0:
+        raise MeasureError("the second waveform has no edge to pair with")
+    index = np.searchsorted(edges, at)
+    before = edges[np.maximum(index - 1, 0)]
+    after = edges[np.minimum(index, edges.size - 1)]
+    return np.minimum(np.abs(before - at), np.abs(after - at))
+
+
+def skew(t, a, b, level, start, periods=10):
+    """(largest |rise of a - nearest fall of b|, largest |fall of a - nearest rise of b|) in seconds,
+    over the rises of a in the given periods from its first rise after start and the falls between them."""
+    rises = _after(t, a, level, start, "rise", periods)
+    falls = crossings(t, a, level, "fall")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != periods:
+        raise MeasureError(f"{falls.size} falls between {periods + 1} rises of the first waveform")
+    rises = rises[:-1]
+
+    t, b = _waveform(t, b)
+    found = []
+    for edges, opposite in ((rises, "fall"), (falls, "rise")):
+        apart = _nearest(crossings(t, b, level, opposite), edges)
+
+        # an edge of b outside the data could lie nearer than the one found
+        if np.any(edges - apart < t[0]) or np.any(edges + apart > t[-1]):
+            raise MeasureError(f"the {opposite} of the second waveform nearest to an edge may lie outside the data")
+        found.append(float(apart.max()))
+    return tuple(found)
+
+
+def swing(t, v, start):
+    """(min, max) of v from start on."""
+    t, v = _waveform(t, v)
+    start = _number(start, "start")
+    inside = v[t >= start]
+    if inside.size == 0:
+        raise MeasureError(f"no samples from {start:g} s on")
+    return float(inside.min()), float(inside.max())
+
+
+def rail_to_rail(t, v, supply, start, margin=0.1):
+    """(min, max) of v from start on, provided it reaches below margin and above 1 - margin of supply."""
+    supply = _number(supply, "supply")
+    margin = _number(margin, "margin")
+    if not supply > 0:
+        raise MeasureError(f"supply {supply:g} is not positive")
+    if not 0 < margin < 0.5:
+        raise MeasureError(f"margin {margin:g} is not between 0 and 0.5")
+    low, high = swing(t, v, start)
+    if not (low < margin * supply and high > (1 - margin) * supply):
+        raise MeasureError(f"swing {low:.4g} to {high:.4g} V does not reach below {margin * supply:.4g} "
+                           f"and above {(1 - margin) * supply:.4g} V")
+    return low, high

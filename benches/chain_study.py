@@ -1,11 +1,17 @@
 """Output chain candidates on a copy of the aquit_lo schematic: duty, skew, swing and current at LO and LOB.
 
-The stand-in chain (I1, I1B, I2 and the dummy loads) is replaced by inverters and a
+The drawn chain (I1, the chain cell aquit_lo_out and the dummy loads) is replaced by inverters and a
 transmission gate of the given widths (um, L = 0.13 um), for example:
     benches/chain_study.py '{"i1": [0.3, 0.9], "i1b": [1, 2.5], "i2": [1.5, 3.5], "tg": [1, 1]}'
 "dummy": "gate" loads N1 and N2 with the gates of an I1-sized pair instead of two more I1.
 "lob": "gate_inv" tries the chain outside the plan's topology in which I1 drives I2A, then I2
 for LO, and the gate, then an inverter I3 of I2's size for LOB; i1b then sizes I2A.
+"lob": "split" is the phase splitter: I1, I1B to node A, then I2A and I2 for LO and the gate
+and I3 for LOB, so that both outputs are driven by inverters; "i2a" sizes I2A, "i3" sizes I3
+(I2's size if absent), "keep" a cross-coupled pair between the inputs of I2 and I3 and
+"keep_out" one between LO and LOB. "tap" names the ring node that I1 takes (N3 if absent).
+"starved": [source_n, switch_n, source_p, switch_p] makes I1 and the dummy loads one starved
+stack a side on the ring's bias (VBP and OUT) in place of the inverter "i1".
 """
 
 import argparse
@@ -33,34 +39,73 @@ CORNERS = {name: (process, res, temp, iref)
            for name, (process, res, temp, _, iref) in powerup.corners().items()}
 SETTLE = 6e-9
 PERIODS = 10
-STANDIN = (r"^XD1 .*\n", r"^XD2 .*\n", r"^XI1 .*\n", r"^XI1B .*\n", r"^XI2 .*\n")
+DRAWN = (r"^XD1 .*\n", r"^XD2 .*\n", r"^XI1 .*\n", r"^XOUT .*\n")
+
+
+def dummies(name, wn, wp):
+    """The dummy gates of a drawn cell that touch its output: I1 and the dummy loads have one
+    finger a side, so their end dummies share OUT, as in aquit_lo_inv; the other inverters have
+    two fingers around OUT and their dummies sit on the rails."""
+    if name != "c_i1":
+        return ""
+    return (f"XND OUT VSS OUT VSS sg13_lv_nmos w={wn}u l=0.13u\n"
+            f"XPD OUT VDD OUT VDD sg13_lv_pmos w={wp}u l=0.13u\n")
 
 
 def netlist(text, chain):
-    """The aquit_lo netlist with its stand-in chain replaced by the candidate."""
-    for pattern in STANDIN:
+    """The aquit_lo netlist with its drawn chain replaced by the candidate."""
+    for pattern in DRAWN:
         text, count = re.subn(pattern, "", text, flags=re.M)
         if count != 1:
             raise ValueError(f"the netlist has no single line {pattern!r}")
     cells = []
-    for name, (wn, wp) in (("c_i1", chain["i1"]), ("c_i1b", chain["i1b"]), ("c_i2", chain["i2"])):
+    inverters = [("c_i1", chain["i1"]), ("c_i1b", chain["i1b"]), ("c_i2", chain["i2"])]
+    inverters += [(f"c_{name}", chain[name]) for name in ("i2a", "i3", "keep", "keep_out") if name in chain]
+    for name, (wn, wp) in inverters:
         cells.append(f".subckt {name} IN OUT VDD VSS\nXN OUT IN VSS VSS sg13_lv_nmos w={wn}u l=0.13u\n"
-                     f"XP OUT IN VDD VDD sg13_lv_pmos w={wp}u l=0.13u\n.ends")
+                     f"XP OUT IN VDD VDD sg13_lv_pmos w={wp}u l=0.13u\n" + dummies(name, wn, wp) + ".ends")
     wn, wp = chain["tg"]
     cells.append(f".subckt c_tg A Y VDD VSS\nXN Y VDD A VSS sg13_lv_nmos w={wn}u l=0.13u\n"
-                 f"XP Y VSS A VDD sg13_lv_pmos w={wp}u l=0.13u\n.ends")
+                 f"XP Y VSS A VDD sg13_lv_pmos w={wp}u l=0.13u\n"
+                 f"XND A VSS A VSS sg13_lv_nmos w={wn}u l=0.13u\nXPD A VDD A VDD sg13_lv_pmos w={wp}u l=0.13u\n.ends")
 
     if chain.get("lob", "gate") == "gate":
         lines = ["XI1 N3 A1 VDD VSS c_i1", "XI1B A1 A VDD VSS c_i1b", "XI2 A LO VDD VSS c_i2",
                  "XTG A LOB VDD VSS c_tg"]
-    else:
+    elif chain["lob"] == "gate_inv":
         lines = ["XI1 N3 A1 VDD VSS c_i1", "XI2A A1 A VDD VSS c_i1b", "XI2 A LO VDD VSS c_i2",
                  "XTG A1 G VDD VSS c_tg", "XI3 G LOB VDD VSS c_i2"]
-    if chain.get("dummy", "inv") == "inv":
-        lines += ["XD1 N1 ND1 VDD VSS c_i1", "XD2 N2 ND2 VDD VSS c_i1"]
+    elif chain["lob"] == "split":
+        third = "c_i3" if "i3" in chain else "c_i2"
+        lines = ["XI1 N3 A1 VDD VSS c_i1", "XI1B A1 A VDD VSS c_i1b", "XI2A A AL VDD VSS c_i2a",
+                 "XI2 AL LO VDD VSS c_i2", "XTG A AB VDD VSS c_tg", f"XI3 AB LOB VDD VSS {third}"]
+        if "keep" in chain:
+            lines += ["XKL AL AB VDD VSS c_keep", "XKB AB AL VDD VSS c_keep"]
+        if "keep_out" in chain:
+            lines += ["XKO LO LOB VDD VSS c_keep_out", "XKOB LOB LO VDD VSS c_keep_out"]
+    else:
+        raise ValueError(f"no chain topology {chain['lob']!r}")
+    tap = chain.get("tap", "N3")
+    others = [node for node in ("N1", "N2", "N3") if node != tap]
+    if len(others) != 2:
+        raise ValueError(f"I1 cannot take ring node {tap!r}")
+    lines = [line.replace("XI1 N3 ", f"XI1 {tap} ") for line in lines]
+    if "starved" in chain:
+        # I1 and the dummy loads as one starved stack a side on the ring's own bias
+        source_n, switch_n, source_p, switch_p = chain["starved"]
+        cells.append(f".subckt c_si1 IN OUT VBP VBN VDD VSS\n"
+                     f"XMP1 XP VBP VDD VDD sg13_lv_pmos w={source_p}u l=0.13u\n"
+                     f"XMP2 OUT IN XP VDD sg13_lv_pmos w={switch_p}u l=0.13u\n"
+                     f"XMN1 XN VBN VSS VSS sg13_lv_nmos w={source_n}u l=0.13u\n"
+                     f"XMN2 OUT IN XN VSS sg13_lv_nmos w={switch_n}u l=0.13u\n.ends")
+        lines = [line.replace(f"XI1 {tap} A1 VDD VSS c_i1", f"XI1 {tap} A1 VBP OUT VDD VSS c_si1")
+                 for line in lines]
+        lines += [f"XD1 {others[0]} ND1 VBP OUT VDD VSS c_si1", f"XD2 {others[1]} ND2 VBP OUT VDD VSS c_si1"]
+    elif chain.get("dummy", "inv") == "inv":
+        lines += [f"XD1 {others[0]} ND1 VDD VSS c_i1", f"XD2 {others[1]} ND2 VDD VSS c_i1"]
     else:
         wn, wp = chain["i1"]
-        for node in ("N1", "N2"):
+        for node in others:
             lines += [f"XDN{node} VSS {node} VSS VSS sg13_lv_nmos w={wn}u l=0.13u",
                       f"XDP{node} VDD {node} VDD VDD sg13_lv_pmos w={wp}u l=0.13u"]
     start = text.index(".subckt aquit_lo ")
@@ -122,8 +167,9 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "aquit_lo.spice"))
+    parser.add_argument("--references", type=int, default=0, help="DAC reference units, if not the drawn number")
     options = parser.parse_args(argv)
-    text = pathlib.Path(options.netlist).read_text()
+    text = drift_study.variant(pathlib.Path(options.netlist).read_text(), [], options.references)
     codes = [int(code) for code in options.codes.split(",")]
     corners = options.corners.split(",")
 

@@ -32,7 +32,7 @@ PARTS = {"ring": ("X1", "X2", "X3", "XD1", "XD2"),
          "masters": ("XMMN", "XMMC", "XMMP"),
          "dac": ("XDAC",),
          "bias": ("XMIR", "XMDR", "XMB1", "XMPB", "XMPS", "XM1", "XM2", "XRB"),
-         "chain": ("XI1", "XI1B", "XI2"),
+         "chain": ("XI1", "XOUT"),
          "code": (r"XMIN\w+", r"XMIB\w+")}
 
 # M2 and the IREF copy draw their current through the DAC's reference diode, so it is

@@ -304,9 +304,12 @@ two name what this repository ran.
        bias-checks-2026-12-22 and cuts-2026-12-22), ``benches/code_step.py`` for the cost in
        settling; the power bench comes with the output chain (step 4).
      - Cuts drawn: taps switched off (17.6 uA) and the PMOS master copy at half current
-       (13.5 uA). Ring, masters, DAC and bias draw 150.2 uA at code 88 (181.4 uA before).
-       Units at half current were tried and dropped (drift outside the window at ss and fs,
-       85 C). The chain and the power bench are open (step 4).
+       (13.5 uA). Ring, masters, DAC and bias drew 150.2 uA at code 88 with the stand-in
+       chain (181.4 uA before). Units at half current were tried and dropped (drift outside
+       the window at ss and fs, 85 C). Open: with the drawn chain the power bench reads
+       503.5 uA at the tt code for 2.36 GHz (run lo-chain-2026-12-22); ring with dummy
+       loads, masters, DAC and bias take 171.0 uA and the chain 333.7 uA (run
+       split-chain-2026-12-22). See R4-3.
    * - R3-3
      - medium
      - After a 1 us VDD ramp with EN low the DAC current needs 11.2 to 16.6 us to settle
@@ -349,18 +352,16 @@ two name what this repository ran.
      - Keep the top of the sweep as low as the range rows allow through stronger process
        tracking of the bias, cut the core current, and size the chain for edges short
        against the shortest period.
-     - Tune bench at every corner (f at code 255 in runs lo-2026-12-22 and
-       lo-cuts-2026-12-22); ``benches/chain_study.py`` (run chain-study-2026-12-22); duty,
-       skew and power benches with the output chain (step 4).
-     - Open. The top of the sweep is 3.500 GHz at ff_cold and 3.061 GHz at tt (run
-       lo-cuts-2026-12-22). No variant of run bias-study-2026-12-22 brought it below
-       3.45 GHz, because the resistor corners of ss_hot and ff_cold undo most of the
-       reference's process tracking. The core cuts are drawn (R3-2). Eight chains on the
-       schematic (run chain-study-2026-12-22) miss duty over the sweep (best LO 38.7 to
-       46.3 %, LOB 52.5 to 61.7 %) and skew (worst 23 to 70 ps), and every chain tried slows
-       the ring so that f at code 255 at ss_hot falls below range_high (2.24 to 2.548 GHz)
-       until the DAC current is raised; the attempts and their analysis
-       are in the oscillator notes (section Output chain).
+     - Tune bench at every corner with duty and skew at LO and LOB (run
+       lo-chain-2026-12-22); ``benches/chain_study.py`` (runs chain-study-2026-12-22 and
+       chain-study-2-2026-12-22); the power bench.
+     - Open. The chain is drawn as a phase splitter (round R4 below). Skew is met (at most
+       7.51 ps), LO and LOB swing rail to rail, and three duty rows miss: LO 43.15 to
+       52.81 %, LOB 44.90 to 56.55 % (run lo-chain-2026-12-22). The duty follows the code at
+       every corner; a starved I1 met duty and skew at codes 0 and 255 but left f at code
+       255 at ss_hot at 2.377 to 2.474 GHz (run chain-study-2-2026-12-22). The top of the
+       sweep is 3.637 GHz at ff_cold. Thirteen attempts and their analysis are in the
+       oscillator notes (section Output chain).
    * - headroom
      - medium
      - A condition of the plan listed with this round rather than a finding: M2 or a mirror
@@ -371,6 +372,147 @@ two name what this repository ran.
      - ``benches/headroom.py`` with ``tests/test_headroom.py`` (run bias-checks-2026-12-22).
      - Met: at least 54.5 mV (M2 at ss, -20 C) after the IREF units were narrowed and the
        PMOS master widened; the plan's sizes gave 46.8 and 49.5 mV.
+
+
+Review of the output chain (R4)
+-------------------------------
+
+The drawn chain departs from the plan's topology: the always-on gate drives an inverter I3
+for LOB instead of LOB itself, so both outputs are driven by inverters (the oscillator notes,
+section Output chain). To win back the range that the chain's load took, the DAC reference
+went from 80 to 62 units. The change had a review of its own. One reviewer followed three
+kinds of failure through the block, as in the first review: ordinary operation, limits and
+mode changes, and the budgets. The reviewer used about 39 CPU-minutes of short decks on a
+frozen netlist of the change. The figures in the failing-case column are that review's,
+from decks outside the repository, which reproduced the tune bench's duty figures of run
+lo-chain-draft-2026-12-22 to the last digit printed. The last two columns name what this
+repository ran.
+
+.. list-table:: Findings of the review of the output chain
+   :header-rows: 1
+   :widths: 6 8 30 30 26 12
+
+   * - id
+     - severity
+     - failing case
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R4-1
+     - high
+     - The duty rows fail at 1.2 V on the nominal part: LO 56.59 % and LOB 43.11 % at
+       ff_cold code 0, both outside 45 to 55 % up to code 32; at the ff_cold trim code 21
+       LO is 55.6 %. LO spans 11.7 points over the corners and the sweep, more than the
+       10-point window.
+     - The spread must shrink, not move: an I1 whose error follows the period (the starved
+       I1 of run chain-study-2-2026-12-22) with a ring that keeps its range under its load,
+       or a slow loop that trims I1's threshold from the averages of LO and LOB. Each needs
+       its own review.
+     - The tune bench's four duty rows (run lo-chain-2026-12-22).
+     - Open: LO 43.15 to 52.81 %, LOB 44.90 to 56.55 %, with the outputs exchanged as in R4-9
+       (run lo-chain-2026-12-22).
+   * - R4-2
+     - high
+     - Under mismatch (five samples) at ss_hot code 255 LOB spans 37.2 to 63.1 %, skew
+       reaches 32.4 ps and LOB misses 10 % or 90 % of VDD in 4 of 5 samples; at tt code 255
+       skew reaches 17.2 ps. I1B's NMOS 10 % narrower or wider moves A by 3.6 points and LOB
+       by 18.6 at ss_hot code 255: near 2.6 GHz the outputs are nearly sinusoidal and the
+       gate and I3 amplify A's error. No row holds mismatch on duty or skew.
+     - As R4-1; the chain must not run at its bandwidth limit at the top of the sweep.
+     - None in the repository yet: a run outside CI with 10 samples at tt and ss_hot,
+       code 255 and at each corner's trim code.
+     - Open; a listed weakness.
+   * - R4-3
+     - high
+     - 502.9 uA at the tt code for 2.358 GHz against the 400 uA row. By part: ring 94.6,
+       I1 25.5, dummy loads 20.8, masters 14.5, DAC 39.7, bias 0.9, I1B 62.6, I2A 38.0, I2
+       103.2, gate 0, I3 103.0 uA; the chain takes 183 uA beyond the 170 uA of the loads,
+       against the plan's 80 uA.
+     - A budget that closes before more sizing: a smaller core or smaller drivers, which
+       needs a duty that does not depend on edge speed. The row stays.
+     - The power bench (run lo-chain-2026-12-22); ``benches/current_split.py`` (run
+       split-chain-2026-12-22).
+     - Open: 503.5 uA.
+   * - R4-4
+     - high
+     - With 62 reference units M2 keeps 17.1 mV and XMMC 13.7 mV of Vds - Vdsat at ss,
+       against the plan's 50 mV (54.5 mV with 80 units). The unit's current density rose by
+       80 / 62, which raises Vgs by about 38 mV by hand (37.5 mV measured). XMMC out of
+       saturation at code 255 may be why f at ss_hot code 255 stopped following the DAC
+       current.
+     - Restore 80 units and take load off the ring instead.
+     - ``benches/headroom.py`` on the drawn netlist.
+     - Open: XMMC 11.5 mV (ss, 85 C, code 255), M2 20.0 mV (ss, -20 C) after the IREF
+       share was raised.
+   * - R4-5
+     - high
+     - Among ten samples at ff with bcs resistors one picks code 0 at 27 C, and the nominal
+       code fell from 42 to 19; the plan requires every code in 8 to 247.
+     - As R4-4.
+     - The drift_mc row's samples print their codes (run lo-chain-2026-12-22).
+     - Open: codes 0 to 53, nominal 17.
+   * - R4-6
+     - medium
+     - The drift row fails at fs: 2.3125 GHz at 85 C, 0.5 MHz outside the window.
+     - (This repository) a larger IREF share: MDR 3 units, RB 0.5 x 70.8 um.
+     - Rows drift and drift_mc (runs lo-chain-draft-2026-12-22, bias-trim-2026-12-22 and
+       lo-chain-2026-12-22).
+     - Met: worst nominal 2.3325 GHz (ss_hot, 85 C); worst ff_cold sample 2.3150 GHz, past
+       the 38 MHz aim.
+   * - R4-7
+     - medium
+     - At the temperature ends that no row holds, ss with wcs at -20 C and ff with bcs at
+       85 C: LO 44.7 % and LOB 56.0 % at ss_cold code 255, LO 57.6 % and LOB 41.4 % at ff_hot
+       code 0, 10.1 ps of skew at ss_cold code 0.
+     - As R4-1; the crossing study must include these ends for duty, skew and swing.
+     - The crossing study outside CI (not run).
+     - Open.
+   * - R4-8
+     - medium
+     - At 1.14 V LOB stays below 90 % of VDD at code 255 at sf (0.997 V), ff_hot and ss_hot;
+       skews reach 11.9 to 12.1 ps. At 1.2 V the thinnest swing margin is 16 mV (LOB at sf,
+       code 255).
+     - A gate in proportion to I3's input, so that AB settles in half a period at the top of
+       the sweep.
+     - The tune short form at 1.14 V as a crossing run (not run).
+     - Open.
+   * - R4-9
+     - medium
+     - With EN low LO sits high and LOB low, against the plan's port table (LO low, LOB high).
+     - (This repository) the two outputs exchanged in the drawn cell: LO from the gate and
+       I3, LOB from I2A and I2, so that EN low leaves LO low and LOB high as the plan's port
+       table has it.
+     - ``tests/test_lo_en_low.py``: an operating point with EN low at the five corners.
+     - Met on the schematic.
+   * - R4-10
+     - medium
+     - One transient costs 11 % more CPU on the new netlist, in step with its device count;
+       the lo run passes its 50 CPU-minutes.
+     - One trim shared by the power, pushing, startup and jitter benches would save about
+       2.3 CPU-minutes.
+     - GNU time of the signoff run (run lo-chain-2026-12-22).
+     - Open: 51.7 CPU-minutes with the jitter run cut to 50 periods (run lo-chain-2026-12-22).
+   * - R4-11
+     - low
+     - The largest step is 8.03 MHz against the plan's 8.0 MHz condition; the row's 10 MHz
+       holds.
+     - None for the row; watch it after extraction.
+     - Row step (run lo-chain-2026-12-22).
+     - Open: 8.07 MHz.
+   * - R4-12
+     - low
+     - The DAC layout still had 80 reference units, so LVS failed.
+     - (This repository) the layout drawn with 62 units.
+     - LVS of aquit_lo_dac under signoff (run lo-chain-2026-12-22).
+     - Met.
+
+Checked without a failure in that review: skew at most 7.52 ps over the sweep; the range ends
+at their conditions; the smallest step 1.32 MHz and duty smooth across the carries; swing at
+1.2 V on the nominal part; the tt trim code under mismatch (LO 49.4 to 53.3 %, LOB 45.9 to
+50.0 %); no static path in the chain with EN low; start-up within 1 % after 0.44 to 1.04 ns.
+Not examined: layout and parasitics, the full sweep, the carry bench under mismatch, drift at
+ss and ff with wcs resistors, power-up and code-step settling with 62 units, and sf and fs
+under mismatch.
 
 A row changes its status only when the test or run it names exists and passes, and the
 row then names the run that made each of its figures.

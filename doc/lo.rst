@@ -31,7 +31,8 @@ when EN rises.
      - tuning code, CMOS levels
    * - LO, LOB
      - output
-     - stand-in output chain at schematic level (I1 and I1B); the real chain follows
+     - complementary square waves, 30 fF each, from the phase splitter of section Output
+       chain
 
 Current-limited ring
 --------------------
@@ -156,17 +157,19 @@ branches and the enable stage) through four choices:
   enough at ss_hot to push the MSB units towards triode, and the first cut's smallest step
   at ss_hot was -2.08 MHz at the 127 to 128 carry (first cut in run lo-2026-12-21).
 
-I_base is 176 units and a unit is about 0.1 uA (0.105 uA at tt). A tap whose bit is low is
-switched off: its steering switch ties it to VDD (section Current cuts).
+I_base is 176 units. The reference diode is 62 units since the output chain was drawn (80
+before), so a unit carries about 0.136 uA at tt (0.105 uA with 80; 8.455 uA in the diode, run
+split-chain-2026-12-22). A tap whose bit is low is switched off: its steering switch ties it
+to VDD (section Current cuts).
 
 The tune bench solves the operating point with EN low, raises EN at t = 0, waits 6 ns and
-measures 10 periods at I1's output. The stand-in output chain (I1, then aquit_lo_buf for
-LOB and for LO) cannot swing 30 fF fully at ss_hot, so LO itself is measured once the real
-chain exists. A test (``tests/test_lo_settle.py``) holds the 6 ns start against a 40 ns run
+measures 10 periods of LO; it also prints LO's and LOB's duty, the skew between them and
+their swing, and stops on a swing that misses 10 % or 90 % of VDD. The carry and drift benches
+time I1's output, which runs at the same frequency. A test (``tests/test_lo_settle.py``) holds the 6 ns start against a 40 ns run
 within 0.2 LSB at codes 0 and 255 on every corner. With the present bias 5 ns is already
 within 0.12 LSB; with the first bias 5 ns read about one LSB high at ss_hot.
 
-.. list-table:: Short-form tune bench on the schematic (run lo-cuts-2026-12-22)
+.. list-table:: Short-form tune bench on the schematic with the drawn output chain (run lo-chain-2026-12-22)
    :header-rows: 1
 
    * - corner
@@ -175,37 +178,40 @@ within 0.12 LSB; with the first bias 5 ns read about one LSB high at ss_hot.
      - smallest step (MHz)
      - largest step (MHz)
    * - tt
-     - 1.810
-     - 3.061
-     - 2.88
-     - 6.68
+     - 1.978
+     - 3.115
+     - 1.98
+     - 7.57
    * - ss_hot
-     - 1.604
+     - 1.780
      - 2.615
-     - 1.92
-     - 6.45
+     - 1.31
+     - 6.76
    * - ff_cold
-     - 2.045
-     - 3.500
-     - 4.03
-     - 7.14
+     - 2.200
+     - 3.637
+     - 3.04
+     - 8.07
    * - sf
-     - 1.985
-     - 3.206
-     - 2.53
-     - 6.98
+     - 2.147
+     - 3.215
+     - 1.47
+     - 7.84
    * - fs
-     - 1.638
-     - 2.909
-     - 3.19
-     - 6.46
+     - 1.817
+     - 3.011
+     - 2.26
+     - 7.41
 
-Against the acceptance conditions: f at code 0 at ff_cold is 2.045 GHz (at most 2.20),
-f at code 255 at ss_hot is 2.615 GHz (at least 2.60), and the largest step is 7.14 MHz at
-ff_cold near code 0 (at most 8.0). Before the current cuts the figures were 2.034 GHz,
-2.624 GHz and 7.17 MHz (run lo-2026-12-22).
+Against the acceptance conditions: f at code 0 at ff_cold is 2.200 GHz (at most 2.20), f at
+code 255 at ss_hot is 2.615 GHz (at least 2.60), and the largest step is 8.07 MHz at ff_cold
+near code 0, 0.07 MHz past the 8.0 MHz condition (the row allows 10 MHz; design review R4-11).
+With the stand-in chain and 80 reference units the figures were 2.045 GHz, 2.615 GHz and
+7.14 MHz (run lo-cuts-2026-12-22). The chain's load took range, and the DAC's 62 units give it
+back with both ends at their conditions, so no margin is left for extraction.
 
-The top of the sweep is 3.500 GHz at ff_cold and 3.061 GHz at tt. Both are set by the
+The top of the sweep is 3.637 GHz at ff_cold and 3.115 GHz at tt (3.500 and 3.061 GHz with the
+stand-in). Both are set by the
 process spread at code 255: with f at code 255 at ss_hot held at the 2.60 GHz acceptance
 figure, the top at ff_cold is 2.60 GHz times the ratio of the two, about 1.34 today. The
 variants of run bias-study-2026-12-22 moved the top by less than 0.2 GHz (3.45 to
@@ -243,9 +249,11 @@ the plan, AQUIT architecture, section Bias and temperature), so it is no cure.
 The reference is now a threshold-referenced current. A 0.4 uA copy of IREF, turned round
 by the PMOS pair MPB and MPS, feeds the drain of M1 (NMOS 1 / 1 um). The follower M2 (NMOS
 2 / 0.5 um) takes its gate from that drain and holds M1's gate, and so its Vgs, across RB,
-an rppd resistor of 0.5 x 67 um (about 35 kOhm). The current Vgs(M1) / RB, 7.5 uA at tt and
-27 C, flows through M2 into the DAC reference diode together with a 0.8 uA copy of IREF.
-The diode is 80 units wide, so a unit carries about 0.1 uA. Vgs(M1) falls as the
+an rppd resistor of 0.5 x 70.8 um. The current Vgs(M1) / RB flows through M2 into the DAC
+reference diode together with a 1.2 uA copy of IREF, 8.5 uA in all at tt and 27 C (run
+split-chain-2026-12-22). The diode is 62 units wide, so a unit carries about 0.14 uA. The
+figures of this section up to the subsection on the drawn chain are those of the stand-in
+chain, with RB 0.5 x 67 um, a 0.8 uA copy of IREF and 80 units. Vgs(M1) falls as the
 temperature rises and as the threshold voltage falls, so the DAC current tracks process,
 and with the masters shortened to 0.25 um the stage current is nearly flat over temperature
 at the working point.
@@ -260,8 +268,8 @@ at the working point.
      - 25 x 0.5 / 2
      - IREF diode, 0.4 uA a unit
    * - MDR
-     - 2 x 0.5 / 2
-     - 0.8 uA of IREF into the DAC reference
+     - 3 x 0.5 / 2
+     - 1.2 uA of IREF into the DAC reference (0.8 uA, 2 units, with the stand-in chain)
    * - MB1, MPB, MPS
      - 0.5 / 2, 1 / 4, 1 / 4
      - 0.4 uA of IREF into M1's drain
@@ -269,11 +277,11 @@ at the working point.
      - 1 / 1, 2 / 0.5
      - threshold reference and follower
    * - RB
-     - rppd 0.5 x 67
-     - Vgs(M1) / RB, 7.5 uA at tt
+     - rppd 0.5 x 70.8
+     - Vgs(M1) / RB (0.5 x 67 um, 7.5 uA at tt, with the stand-in chain)
    * - DAC reference
-     - 80 x 1 / 30
-     - one instance; unit about 0.1 uA
+     - 62 x 1 / 30
+     - one instance; unit about 0.14 uA (80 units with the stand-in chain)
    * - MMN
      - 0.72 / 0.25
      - NMOS master
@@ -357,6 +365,61 @@ ff_cold from run lo-cuts-2026-12-22). The same samples stay within 32.3 MHz of t
 tt and 35.9 MHz at sf, but one sample at ss ends 44.3 MHz low at 85 C, 0.7 MHz inside the
 window. The drift_mc row holds mismatch only at ff_cold, so this is a listed weakness: the
 ss and fs hot end is the side that the cuts and the variants have left tightest.
+
+With the drawn output chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC current that buys the range back with the drawn chain (62 reference units) left the
+hot ends low: with the same bias otherwise, the fs part ended 45.5 MHz low at 85 C, outside
+the window (run lo-chain-draft-2026-12-22). A larger IREF share makes the DAC current fall
+less with temperature. With 3 units of MDR (1.2 uA) and RB lengthened to 70.8 um, so that the
+reference current stays near its level, every nominal part stays within 25.5 MHz of the
+target; 4 units and 75 um overshoot at the cold end (run bias-trim-2026-12-22).
+
+.. list-table:: Drift bench with the drawn chain (run lo-chain-2026-12-22)
+   :header-rows: 1
+
+   * - corner
+     - code
+     - LO at -20 C (GHz)
+     - LO at 27 C (GHz)
+     - LO at 85 C (GHz)
+   * - tt
+     - 55
+     - 2.3385
+     - 2.3599
+     - 2.3525
+   * - ss_hot (ss, wcs, 9.8 uA)
+     - 116
+     - 2.3634
+     - 2.3577
+     - 2.3325
+   * - ff_cold (ff, bcs, 10.2 uA)
+     - 17
+     - 2.3351
+     - 2.3598
+     - 2.3432
+   * - sf
+     - 29
+     - 2.3373
+     - 2.3603
+     - 2.3621
+   * - fs
+     - 82
+     - 2.3492
+     - 2.3593
+     - 2.3338
+
+The worst nominal part is 25.5 MHz low (ss_hot at 85 C), inside the +/-30 MHz aim. Over ten
+ff_cold samples the worst lands 43.0 MHz low (2.3150 GHz, sample 7), inside the window but
+5 MHz past the +/-38 MHz aim. The codes fell with the DAC current: the ff_cold samples took
+22, 26, 28, 27, 39, 11, 27, 53, 0 and 44, so one sample is pinned at code 0 and the plan's
+condition that every code lies in 8 to 247 is missed (design review R4-5). The saturation
+margins fell too: the headroom bench now gives XMMC 11.5 mV at ss, 85 C, code 255 and M2
+20.0 mV at ss, -20 C, against 50 mV (``benches/headroom.py`` on the netlist of run
+lo-chain-2026-12-22; design review R4-4). Both follow from buying the range with current
+density in the reference and the masters, and both stay open with the chain's load on the
+ring.
 
 The drift bench (``benches/drift.py``, a command bench of ``signoff/lo.toml``) includes
 signoff's header, then its own ``.temp`` line, which ngspice takes over the header's. It picks
@@ -444,42 +507,290 @@ units: a tap merged into one instance shares one width error over all its units 
 far too pessimistic (finding P-1). The reference and the base are one instance each, since
 their shared error moves every code alike and the trim takes it out. Run lo-2026-12-22 gives
 a smallest carry step of 2.72 MHz (ss_hot) and a largest of 7.78 MHz (ff_cold) over the 20
-samples, against the rows' 0 and 10 MHz.
+samples, against the rows' 0 and 10 MHz. With the drawn chain and 62 reference units the
+largest carry step grew with the unit current, to 9.03 MHz (ff_cold sample 1), and the
+smallest is 2.16 MHz (ss_hot sample 6; run lo-chain-2026-12-22).
 
 CPU budget
 ----------
 
 The plan allows 50 CPU-minutes for the lo configuration, so that the whole CI run fits in
 60 minutes on two cores. One transient costs about 4.1 CPU-seconds on the schematic netlist
-(6 ns settling, 10 periods measured, time step capped at 10 ps, one thread). Run
-lo-2026-12-22 took 43.5 CPU-minutes: 195 transients in the tune bench, 280 in the carry
-bench and 165 in the drift bench; with the current cuts, run lo-cuts-2026-12-22 took 45.1
-CPU-minutes on a shared machine. To get there from the 102 CPU-minutes of the first run
-with the new bias, the tune short form was cut to codes 0 to 16, both sides of every major
+with the stand-in chain (6 ns settling, 10 periods measured, time step capped at 10 ps, one
+thread), and about 11 % more with the drawn chain, in step with its device count (design
+review R4-10). To get from the 102 CPU-minutes of the first run with the new bias to 43.5
+(run lo-2026-12-22), the tune short form was cut to codes 0 to 16, both sides of every major
 carry and codes 240 to 255 (39 codes), the carry bench to the 14 codes of the major carries,
 the settling to 6 ns, and the DAC reference and base were drawn as one instance each. The
-full sweep is the bench tune_full, which runs outside CI for every release. The extracted
-netlist and the benches of the output chain will cost more, and the faults use the carry
-bench, so the budget has about 6 CPU-minutes left for them before further cuts.
+full sweep is the bench tune_full, which runs outside CI for every release.
+
+With the drawn chain and the benches of the output (power, pushing, startup and jitter, each
+at tt only, since their rows name tt) run lo-chain-2026-12-22 took 51.7 CPU-minutes, 1.7 past
+the allowance. The jitter run was cut from 100 to 50 periods for it (RMS known to 10 %, about
+1.3 CPU-minutes less); each of the four new benches still runs its own trim, about 0.6
+CPU-minutes each. The miss stands as a listed weakness; sharing one trim, or a cut of the
+carry bench, are the next steps, and the extracted netlist and the faults will cost more.
 
 The time step is capped at 10 ps rather than left to ngspice's error control. The cap's
 error in f is smooth over the codes and cancels in the steps, while a free step added up to
 1 MHz of noise from code to code. A 20 ps cap would halve the cost but reads f 10 MHz low
 at the tt trim code, too much for the drift rows.
 
+Stretch rows
+------------
+
+Three benches at tt print the stretch rows (run lo-chain-2026-12-22), each after the power
+bench's trim for 2.36 GHz:
+
+- jitter, 0.426 ps RMS period jitter against 1.0 ps (``benches/jitter.py``). One white
+  current source sits across each ring node, its density read from ``.noise`` on a copy of a
+  stage held at its switching point on the block's bias (6.28e-24 A^2/Hz at tt, code 55; hand
+  estimate 0.466 ps). The sources are
+  ngspice's trrandom, held for 2 ps, not trnoise, because trnoise gave a different sequence
+  on every run whatever seed was set; the density is the same, S = 2 NA^2 NT. Fifty periods
+  after 6 ns are timed at VDD/2 on LO. The bench's tests hold the figure against a second
+  simulation with each source's power doubled (1.414 times the jitter, within 5 %) and within
+  a factor of two of a hand estimate from the noise and the edges (sqrt(6) edges a period,
+  sigma of an edge sqrt(S tau / 2) / I). The switching point understates the noise during an
+  edge: the charging PMOS pair's noise at a rising edge's crossing is 3.0 times the figure's
+  density, a listed miss of the bench's tests.
+- pushing, 2.505 GHz/V against 1.0 GHz/V, missed (``benches/pushing.py``, VDD 1.14 to 1.26 V
+  with IREF held). At the five corners it is 2.36 to 3.35 GHz/V (run pushing-corners-
+  2026-12-22), so 10 mV of supply error moves LO by 24 to 34 MHz. The drift takes up to
+  19.5 MHz of the 45 MHz half-window at tt and 25.5 MHz at ss_hot (section Bias and
+  temperature), so the receiver's supply must hold within about +/-10 mV of its value at the
+  trim at tt and +/-5.8 mV at ss_hot for LO to stay in the window, less once extraction and
+  mismatch take their share. The probe of that run shows why: the starving sources sit at 0.15 to 0.37 V,
+  in or near triode, and f = I / (C V) with the probe's currents explains only a fraction of
+  the measured pushing, so at 2.36 GHz the ring acts as a ring of resistive sources whose
+  switching thresholds move with VDD. Longer sources or masters did not lower it (run
+  pushing-variants-2026-12-22: pushing rose to 2.58 to 2.91 GHz/V, or the range left
+  2.36 GHz); wider switches lowered it by 14 % at 23 % more current. What is left is a
+  regulated supply for the ring or a bias that falls with VDD, neither drawn.
+- startup, 0.896 ns from EN rising until every period of LO stays within 1 % of its final
+  frequency, against 100 ns (``benches/startup.py``).
+
 Output chain
 ------------
 
-The output chain (I1, I1B, node A, I2 for LO and the always-on transmission gate for LOB,
-with dummy loads like I1 on N1 and N2) is not drawn yet; at schematic level a stand-in of
-aquit_lo_inv and two aquit_lo_buf cells stands in for it, and the tune, carry and drift
-benches measure at I1's output. Besides the duty rows, LO and LOB must be complementary:
-the skew row holds the LO-to-LOB skew at either edge to at most 10 ps, since two outputs of
-50 % duty 60 ps apart pass all four duty rows.
+LO and LOB come from a phase splitter, not from the plan's chain. In the plan (AQUIT
+architecture, section Topology) node A drives I2 for LO and, through the always-on gate, LOB
+itself, so I1B has to drive LOB's 30 fF through the gate; eight chains of that form missed
+duty, skew and swing (below). In the splitter both outputs are driven by inverters of about
+the same size, and the gate only replaces one inverter's delay:
 
-Eight chains were tried on the schematic with the cuts (``benches/chain_study.py``, run
-chain-study-2026-12-22), the first five at codes 0, 88 and 255 at the five corners. None meets
-duty, skew and swing over the sweep:
+- I1 (aquit_lo_inv) takes ring node N3; the dummy loads XD1 and XD2 on N1 and N2 are the same
+  cell, so the three stages see the same load;
+- I1B drives node A;
+- LOB: A, then I2A to node AL, then I2;
+- LO: A, then the always-on gate to node AB, then I3.
+
+With EN low, A is high, so LO is low and LOB high, as the plan's port table has it. The
+studies below (``benches/chain_study.py``) take LO from I2 and LOB from I3; the drawn cell
+exchanges the two outputs for the EN-low state (design review R4-9), which leaves the loads
+and the rows as they were, with LO's and LOB's figures exchanged. The change to the plan is reviewed as round
+R4 in the design review notes, whose findings are open (see below).
+
+.. list-table:: The drawn chain (xschem/aquit_lo_out.sch and aquit_lo_inv; NMOS / PMOS widths in um, all 0.13 um long)
+   :header-rows: 1
+
+   * - device
+     - width
+     - fingers a side
+     - drives
+   * - I1, and the dummy loads
+     - 0.42 / 0.93
+     - one, dummy gates sharing the output
+     - I1B (node A1)
+   * - I1B
+     - 0.98 / 1.86
+     - two
+     - I2A and the gate (node A)
+   * - I2A
+     - 0.73 / 2.0
+     - two
+     - I2 (node AL)
+   * - I2
+     - 1.76 / 3.43
+     - two
+     - LOB, 30 fF
+   * - gate (NMOS gate on VDD, PMOS on VSS)
+     - 0.7 / 0.9
+     - two, dummy gates on A
+     - I3 (node AB)
+   * - I3
+     - 2.0 / 3.7
+     - two
+     - LO, 30 fF
+
+I1 and its dummies load every ring node more than the stand-in did, which slowed the ring and
+narrowed its range. The DAC reference diode went from 80 to 62 units, so the DAC current rose
+by 80 / 62, and the IREF share of the reference was raised to hold the drift (section Bias
+and temperature). The chain was sized for duty, skew and swing, not for current.
+
+.. list-table:: The drawn chain under signoff, short-form tune bench on the schematic (run lo-chain-2026-12-22)
+   :header-rows: 1
+
+   * - corner
+     - LO duty (%)
+     - LOB duty (%)
+     - skew (ps)
+     - f at code 0 / 255 (GHz)
+   * - tt
+     - 46.56 to 50.20
+     - 47.56 to 53.38
+     - 6.40
+     - 1.978 / 3.115
+   * - ss_hot
+     - 50.02 to 52.81
+     - 44.90 to 49.62
+     - 7.12
+     - 1.780 / 2.615
+   * - ff_cold
+     - 43.15 to 47.10
+     - 50.34 to 56.55
+     - 5.97
+     - 2.200 / 3.637
+   * - sf
+     - 47.22 to 49.91
+     - 48.30 to 52.63
+     - 6.89
+     - 2.147 / 3.215
+   * - fs
+     - 45.92 to 50.07
+     - 47.01 to 53.79
+     - 7.51
+     - 1.817 / 3.011
+
+Skew is met at every corner, at most 7.51 ps (fs). LO and LOB swing rail to rail at every code
+and corner of the short form, since the tune bench stops on a swing that misses 10 % or 90 % of
+VDD. Three duty rows miss: LO's lowest duty is 43.15 % (ff_cold, code 0), LOB's lowest
+44.90 % (ss_hot, code 255) and LOB's highest 56.55 % (ff_cold, code 0). LO's highest, 52.81 %
+(ss_hot, code 128), meets its row. The supply current is 503.5 uA at the tt code for 2.36 GHz
+(code 55) against the 400 uA row (section Current by part).
+
+The duty moves with the code at every corner, LO's lowest duty at code 0 and LOB's lowest at
+code 255, by 3.6 to 6.8 points. Across the corners LOB spans 11.7 points, more than the
+10-point window, so no sizing that shifts every corner alike can meet both LOB rows.
+
+Five chains of the splitter form were tried at codes 0 and 255 at the five corners before
+the drawn one (run chain-study-2-2026-12-22, on the bias before the IREF share was raised):
+
+.. list-table:: Splitter attempts (widths NMOS / PMOS in um)
+   :header-rows: 1
+
+   * - I1 and dummy loads
+     - I1B, I2A, gate, I2, I3
+     - DAC reference units
+     - LO duty (%)
+     - LOB duty (%)
+     - skew (ps)
+     - f at code 255, ss_hot / code 0, ff_cold (GHz)
+   * - 0.29 / 0.71
+     - 0.62 / 1.38, 0.75 / 1.65, 1 / 1, 1.5 / 3.3, 1.5 / 3.3
+     - 80
+     - 55.0 to 63.7
+     - 34.6 to 47.8
+     - 19.9
+     - 2.575 / 2.004
+   * - 0.36 / 0.82
+     - 0.76 / 1.53, 0.65 / 1.67, 0.89 / 1.04, 1.69 / 3.09, 1.55 / 3.23
+     - 64
+     - 42.6 to 56.8
+     - 43.1 to 57.4
+     - 16.4
+     - 2.658 / 2.219
+   * - 0.6 / 1.35
+     - 0.92 / 1.88, 0.72 / 1.85, 0.88 / 1.05, 1.72 / 3.16, 1.59 / 3.29
+     - 52
+     - 46.2 to 54.3
+     - 45.9 to 53.4
+     - 7.7
+     - 2.469 / 2.209
+   * - starved, sources 4 / 8, switches 0.6 / 1.2
+     - 0.83 / 1.66, 0.73 / 2.0, 0.73 / 0.93, 1.76 / 3.43, 1.73 / 3.46
+     - 64
+     - 47.8 to 52.8
+     - 45.5 to 50.7
+     - 7.0
+     - 2.377 / 1.951
+   * - the same
+     - the same
+     - 52
+     - 47.7 to 53.4
+     - 43.5 to 50.8
+     - 11.2
+     - 2.474 / 2.235
+
+What the attempts show:
+
+- With an inverter as I1, A1's duty moves by 2 to 4 points from code 0 to code 255 at every
+  corner (for example 44.9 to 47.3 % at tt, second attempt), while N3 moves by less than
+  1.5 points. The ring's edges are long and slow more at low codes, and I1's rise and fall
+  delays depend on them, so the duty error of I1 is a delay of fixed length only at a given
+  code. The inverters after it add delays of nearly fixed length, which weigh more at the top
+  of the sweep.
+- An I1 that is starved from the ring's own bias (fourth and fifth attempts) makes edges that
+  scale with the period: A1 stays within 45.3 to 47.3 % over the codes and corners, and LO
+  within 47.8 to 53.4 %. It meets duty and skew at codes 0 and 255, but its input loads the
+  ring so much that f at code 255 at ss_hot reaches only 2.377 GHz, and raising the DAC
+  current to 52 units' worth brings it to 2.474 GHz while f at code 0 at ff_cold passes
+  2.2 GHz: the top of the sweep at ss_hot no longer follows the current.
+- A heavier inverter I1 (third attempt) is nearly as good on duty but slows the ring in the
+  same way.
+- More DAC current helps the duty (second attempt against the first), because it moves the
+  ring's top and bottom currents closer together, but it costs headroom (design review R4-4).
+
+The drawn chain is the light I1 of the second attempt, re-tuned on the drawn netlist, with the
+DAC at 62 units: the range rows hold, skew is met, and three duty rows miss by up to
+1.9 points. Meeting duty needs a first stage whose error follows the period, as the starved I1
+does, together with a ring that keeps its range under that load. The review (R4-1, R4-4) also
+proposes a loop that trims I1's threshold from the averages of LO and LOB. Each needs its own
+review, and the duty rows stay printed as unmet with their best figures until one is drawn.
+
+Current by part
+---------------
+
+.. list-table:: Supply current by part at tt, code 56, 2.366 GHz (run split-chain-2026-12-22)
+   :header-rows: 1
+
+   * - part
+     - running (uA)
+     - EN low (uA)
+   * - ring, with the dummy loads
+     - 115.7
+     - 0.0
+   * - masters
+     - 14.6
+     - 14.6
+   * - DAC, 8.5 uA of it in the reference diode
+     - 39.9
+     - 39.9
+   * - bias
+     - 0.9
+     - 0.9
+   * - chain: I1, I1B, I2A, I2, the gate and I3, with the loads they charge
+     - 333.7
+     - 0.0
+   * - total
+     - 504.7
+     - 55.3
+
+The power bench reads 503.5 uA at code 55, 2.3599 GHz (run lo-chain-2026-12-22). The loads
+alone take 2 x 30 fF x 1.2 V x 2.36 GHz, 170 uA, so the chain takes about 164 uA beyond them,
+against the plan's estimate of 80 uA. The review's split by stage (design review, R4-3) puts
+103 uA each in I2 and I3, 63 uA in I1B, 38 uA in I2A, 26 uA in I1 and 21 uA in the dummy
+loads. The row is 400 uA and the target at schematic level 360 uA. Output drivers of this
+size cannot fit; smaller ones need a duty that no longer depends on edge speed (R4-1, R4-3).
+The supply_current row stays open.
+
+Earlier attempts in the plan's form
+-----------------------------------
+
+Eight chains of the plan's form were tried first, on the schematic with the cuts and the
+stand-in's DAC reference of 80 units (``benches/chain_study.py``, run chain-study-2026-12-22),
+the first five at codes 0, 88 and 255 at the five corners. None meets duty, skew and swing
+over the sweep:
 
 .. list-table:: Output chain attempts (widths NMOS / PMOS in um, all 0.13 um long)
    :header-rows: 1
@@ -544,7 +855,7 @@ left LO at 35.8 to 45.1 % and LOB at 50.2 to 64.5 % with skews up to 36 ps, and 
 outside the plan's topology, in which the gate drives an output inverter for LOB instead of
 LOB itself, left LOB's duty at 29 to 90 % and its skew up to 70 ps.
 
-What the attempts show:
+What those attempts show:
 
 - The ring node itself sits at 51 to 55 % at VDD/2 at every corner. I1 with a PMOS of three
   times its NMOS keeps A1 within 6.5 points of 50 %, against 11 points with a ratio of 2.3.
@@ -560,9 +871,4 @@ What the attempts show:
 - The skew follows the gate against I2: a weak gate leaves LOB late on one edge, a strong one
   on the other, and at sf and fs the two edges differ by 10 to 30 ps.
 
-The top of the sweep is the hard part, as the review found (R3-6). The duty rows hold over
-the whole sweep, and the sweep reaches 3.5 GHz at ff_cold because the resistor corners take
-back the reference's process tracking (section Frequency plan). The next attempts are a
-chain with a fourth stage for LOB in place of the gate (outside the plan's topology, so it
-needs a review), and a reference that lowers the top of the sweep. The duty, skew and
-supply_current rows stay open until then.
+These led to the splitter above.

@@ -37,15 +37,16 @@ def test_skews_in_both_orders(fall_late, rise_late):
     assert fall == pytest.approx(abs(rise_late), abs=0.2e-12)
 
 
-def test_netlist_replaces_the_stand_in():
+def test_netlist_replaces_the_drawn_chain():
     text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
     found = chain_study.netlist(text, CHAIN)
-    assert "aquit_lo_buf" not in found.split(".ends")[0]
+    block = found[found.index(".subckt aquit_lo "):]
+    assert "aquit_lo_out" not in block.split(".ends")[0]
     for line in ("XI1 N3 A1 VDD VSS c_i1", "XTG A LOB VDD VSS c_tg", "XD1 N1 ND1 VDD VSS c_i1"):
         assert line in found
 
 
-def test_netlist_without_a_stand_in_fails():
+def test_netlist_without_a_drawn_chain_fails():
     with pytest.raises(ValueError):
         chain_study.netlist(".subckt aquit_lo VDD VSS\n.ends\n", CHAIN)
 
@@ -56,3 +57,29 @@ def test_netlist_with_an_output_inverter_for_lob():
     for line in ("XI2A A1 A VDD VSS c_i1b", "XTG A1 G VDD VSS c_tg", "XI3 G LOB VDD VSS c_i2"):
         assert line in found
     assert "XI1B" not in found
+
+
+def test_netlist_with_the_phase_splitter_on_another_ring_node():
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    chain = CHAIN | {"lob": "split", "i2a": [0.6, 1.5], "tap": "N2"}
+    found = chain_study.netlist(text, chain)
+    for line in ("XI1 N2 A1 VDD VSS c_i1", "XI2A A AL VDD VSS c_i2a", "XTG A AB VDD VSS c_tg",
+                 "XI3 AB LOB VDD VSS c_i2", "XD1 N1 ND1 VDD VSS c_i1", "XD2 N3 ND2 VDD VSS c_i1"):
+        assert line in found
+
+
+@pytest.mark.parametrize("change", [{"lob": "split", "tap": "N4"}, {"lob": "gate_twice"}])
+def test_netlist_with_an_unknown_topology_or_node_fails(change):
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    with pytest.raises((ValueError, KeyError)):
+        chain_study.netlist(text, CHAIN | {"i2a": [0.6, 1.5]} | change)
+
+
+def test_netlist_with_a_starved_first_stage():
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    chain = CHAIN | {"lob": "split", "i2a": [0.6, 1.5], "starved": [4, 0.6, 8, 1.2]}
+    found = chain_study.netlist(text, chain)
+    for line in ("XI1 N3 A1 VBP OUT VDD VSS c_si1", "XD1 N1 ND1 VBP OUT VDD VSS c_si1",
+                 "XD2 N2 ND2 VBP OUT VDD VSS c_si1", "XMN2 OUT IN XN VSS sg13_lv_nmos w=0.6u l=0.13u"):
+        assert line in found
+    assert "XI1 N3 A1 VDD VSS c_i1" not in found

@@ -200,7 +200,7 @@ DIODE = "@n.xdut.xdac.xr.nsg13_lv_pmos[ids]"
 
 
 def plain_op(folder, code):
-    """(DAC current, current of the DAC's 80-unit diode) at one code, from a deck with plain dc code sources."""
+    """(DAC current, current of the DAC's 62-unit diode) at one code, from a deck with plain dc code sources."""
     folder.mkdir()
     shutil.copy(code_step.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     lines = ["* plain op", ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 27",
@@ -221,7 +221,7 @@ def plain_op(folder, code):
 @pytest.fixture(scope="module")
 def tt_case(tmp_path_factory):
     folder = tmp_path_factory.mktemp("code_step")
-    name, start, end, found = code_step.case(folder, code_step.NETLIST.resolve(), "tt", TT, 87, 88, 4e-6, 10e-9)
+    name, start, end, found = code_step.case(folder, code_step.NETLIST.resolve(), "tt", TT, 87, 88, 8e-6, 10e-9)
     assert not isinstance(found, Exception), found
     return folder, found
 
@@ -231,8 +231,8 @@ def test_final_current_matches_a_plain_operating_point(tt_case):
     current, diode = plain_op(folder / "plain", 88)
     assert abs(found["final"] - current) < 0.1 * found["lsb"]
 
-    # code 88 puts the 176-unit base and 88 units on OUT, against 80 units in the diode
-    assert found["final"] / diode == pytest.approx(264 / 80, rel=0.02)
+    # code 88 puts the 176-unit base and 88 units on OUT, against 62 units in the diode
+    assert found["final"] / diode == pytest.approx(264 / 62, rel=0.02)
 
 
 def test_lsb_is_one_unit_of_176_at_code_0(tt_case):

@@ -25,7 +25,7 @@ SMALL = (CASES / "small.spice").read_text()
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CODE = 80
 PLACED = {"ring": ["X1", "xd1"], "masters": ["XMMN", "XMMP"], "dac": ["XDAC"],
-          "bias": ["XMIR", "XMDR", "XMPB", "XM2", "XRB"], "chain": ["XI1", "XI2"],
+          "bias": ["XMIR", "XMDR", "XMPB", "XM2", "XRB"], "chain": ["XI1", "XOUT"],
           "code": ["XMIN0P", "XMIN0N", "XMIB0P", "XMIB0N"]}
 
 
@@ -66,7 +66,7 @@ def test_other_subcircuits_are_kept():
 def test_split_of_the_schematic_takes_every_line():
     _, placed = current_split.split(NETLIST.read_text())
     assert {part: len(names) for part, names in placed.items()} == {
-        "ring": 5, "masters": 3, "dac": 1, "bias": 8, "chain": 3, "code": 32}
+        "ring": 5, "masters": 3, "dac": 1, "bias": 8, "chain": 2, "code": 32}
 
 
 # refusals
@@ -116,7 +116,7 @@ def test_subcircuit_without_ends_fails():
 
 
 def test_part_claimed_twice_fails(monkeypatch):
-    monkeypatch.setitem(current_split.PARTS, "chain", ("XI1", "XI2", "XMMP"))
+    monkeypatch.setitem(current_split.PARTS, "chain", ("XI1", "XOUT", "XMMP"))
     with pytest.raises(SplitError, match="XMMP is placed in masters and chain"):
         current_split.split(SMALL)
 
@@ -262,7 +262,7 @@ SIGNS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 DRAINS = ("XM2", "XMDR")
 
 # the review's parts, kept apart from the bench's patterns so that a slip in those shows
-REVIEW = {"ring": {"X1", "X2", "X3", "XD1", "XD2"}, "chain": {"XI1", "XI1B", "XI2"},
+REVIEW = {"ring": {"X1", "X2", "X3", "XD1", "XD2"}, "chain": {"XI1", "XOUT"},
           "masters": {"XMMN", "XMMC", "XMMP"}, "dac": {"XDAC"},
           "bias": {"XMIR", "XMDR", "XMB1", "XMPB", "XMPS", "XM1", "XM2", "XRB"}}
 

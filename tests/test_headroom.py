@@ -111,13 +111,11 @@ def sweep(folder, device, process, temp, values):
     return np.abs(drain), np.abs(current)
 
 
-# The knee comparison holds only for long devices in strong inversion. With the drawn sizes
-# XM2 runs with a vdsat of 0.17 V here, and the 0.25 um master XMMC reads 0.948 at vdsat
-# because its saturated current still climbs; both stay as listed misses.
+# The knee comparison holds only for devices in strong inversion. With the drawn sizes XM2
+# runs with a vdsat of 0.17 V here and stays as a listed miss.
 @pytest.mark.parametrize("name", [
     pytest.param("XM2", marks=pytest.mark.xfail(strict=True, reason="XM2 is in moderate inversion")),
-    pytest.param("XMMC", marks=pytest.mark.xfail(strict=True, reason="short master, slope in saturation")),
-    "XDAC.XU7_0"])
+    "XMMC", "XDAC.XU7_0"])
 def test_vdsat_is_the_knee_of_a_standalone_sweep(tmp_path, name):
     case = headroom.Case("ss", 85, 255)
     chosen = [device for device in headroom.devices(headroom.NETLIST.read_text()) if device.name == name]

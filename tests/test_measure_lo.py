@@ -9,7 +9,7 @@ import pytest
 
 from aquit import measure
 from aquit.measure import MeasureError
-from conftest import run, write_wrdata
+from conftest import run, write_tune_run, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -203,7 +203,7 @@ def sweep(chosen, base=2.2e9, unit=2e6):
 
 @pytest.mark.parametrize("least,most", [(-1e3, 10.001e6), (1e3, 9.999e6)], ids=["outside", "inside"])
 @pytest.mark.parametrize("early", [True, False], ids=["big_early", "big_late"])
-def test_steps_at_limits(least, most, early, tmp_path):
+def test_steps_at_limits(least, most, early, tmp_path, monkeypatch):
     rows = limits()
     low_code, high_code = (250, 3) if early else (3, 250)
     frequencies = sweep({low_code: least, high_code: most})
@@ -211,10 +211,12 @@ def test_steps_at_limits(least, most, early, tmp_path):
     assert found == pytest.approx((least, most, low_code, high_code), abs=1e-3)
 
     # same through the script, as ngspice writes it
-    write_wrdata(tmp_path / "tune_codes.txt", np.arange(CODES), frequencies)
+    write_tune_run(tmp_path, np.arange(CODES), frequencies)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     done, figures = run("tune_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert sorted(figures) == ["codes", "f_code0_ghz", "f_code255_ghz", "max_step_mhz", "min_step_mhz"]
+    assert sorted(figures) == ["codes", "duty_lo_max_pct", "duty_lo_min_pct", "duty_lob_max_pct", "duty_lob_min_pct",
+                               "f_code0_ghz", "f_code255_ghz", "max_step_mhz", "min_step_mhz", "skew_max_ps"]
     assert figures["min_step_mhz"] == pytest.approx(least * 1e-6, abs=2e-5)
     assert figures["max_step_mhz"] == pytest.approx(most * 1e-6, abs=2e-5)
     assert figures["codes"] == CODES
@@ -269,15 +271,18 @@ def test_steps_refuse(codes, frequencies):
 
 
 # post scripts
-def test_tune_post_ngspice_short_form(tmp_path):
-    # 1.6 MHz per code and 3 MHz more into code 128: 2.2 GHz to 2.2 + 0.408 + 0.003 GHz
-    codes, _ = measure.read_wrdata(CASES / "tune_short_codes.txt", 2)
+def test_tune_post_ngspice_short_form(tmp_path, monkeypatch):
+    # 1.6 MHz per code and 3 MHz more into code 128: 2.2 GHz to 2.2 + 0.408 + 0.003 GHz; square waves
+    codes, frequencies = measure.read_wrdata(CASES / "tune_short_codes.txt", 2)
     assert list(codes) == measure.short_form_codes()
+    write_tune_run(tmp_path, codes, frequencies)
     shutil.copy(CASES / "tune_short_codes.txt", tmp_path / "tune_codes.txt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     done, figures = run("tune_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures == pytest.approx({"f_code0_ghz": 2.2, "f_code255_ghz": 2.611, "min_step_mhz": 1.6,
-                                     "max_step_mhz": 4.6, "codes": 39}, abs=1e-6)
+                                     "max_step_mhz": 4.6, "codes": 39, "duty_lo_min_pct": 50, "duty_lo_max_pct": 50,
+                                     "duty_lob_min_pct": 50, "duty_lob_max_pct": 50, "skew_max_ps": 0}, abs=1e-5)
     assert "largest at code 128" in done.stderr
     assert "short form: 39 of 256 codes" in done.stderr
 
@@ -342,13 +347,18 @@ def bad_table(case, path, codes):
 
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled", "columns", "nan", "order", "repeated", "zero",
                                   "negative", "range", "no_0", "no_255", "apart"])
-def test_tune_post_refuses(case, tmp_path):
+def test_tune_post_refuses(case, tmp_path, monkeypatch):
+    # good wave files, so that only the table is at fault
     codes = [0, 128, 255] if case == "apart" else range(CODES)
+    write_tune_run(tmp_path, np.array(codes), 2.2e9 + 2e6 * np.array(codes))
+    (tmp_path / "tune_codes.txt").unlink()
     bad_table(case, tmp_path / "tune_codes.txt", codes)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     done, _ = run("tune_post.py", tmp_path)
     assert done.returncode != 0
     assert "=" not in done.stdout
     assert "tune_post:" in done.stderr
+    assert "tune_wave" not in done.stderr
 
 
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled", "columns", "nan", "order", "repeated", "zero",

@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 @pytest.mark.parametrize("cell, options", [
     ("aquit_mirror_array", []),
-    ("aquit_lo_dac", ["--base", "176", "--references", "80", "--name", "aquit_lo_dac"]),
+    ("aquit_lo_dac", ["--base", "176", "--references", "62", "--name", "aquit_lo_dac"]),
 ])
 def test_mirror_schematic_is_what_its_generator_writes(tmp_path, cell, options):
     subprocess.run([sys.executable, str(ROOT / "xschem" / "gen_mirror_array.py"), "--out",

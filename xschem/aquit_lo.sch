@@ -81,10 +81,6 @@ N 1200 -100 1180 -100 {lab=N3}
 N 1400 -100 1420 -100 {lab=A1}
 N 1300 -160 1300 -180 {lab=VDD}
 N 1300 -40 1300 -20 {lab=VSS}
-N 1550 -100 1530 -100 {lab=A1}
-N 1750 -100 1770 -100 {lab=LOB}
-N 1650 -160 1650 -180 {lab=VDD}
-N 1650 -40 1650 -20 {lab=VSS}
 N -980 270 -980 250 {lab=VDD}
 N -980 330 -980 350 {lab=BN0}
 N -1020 300 -1040 300 {lab=CODE0}
@@ -243,7 +239,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -800 -560 0 0 {name=MDR
 l=2u
 w=0.5u
 ng=1
-m=2
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -345,11 +341,6 @@ C {devices/lab_pin.sym} 1180 -100 0 0 {name=l72 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 1420 -100 0 1 {name=l73 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1300 -180 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 -20 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {aquit_lo_buf.sym} 1650 -100 0 0 {name=XI1B}
-C {devices/lab_pin.sym} 1530 -100 0 0 {name=l76 sig_type=std_logic lab=A1}
-C {devices/lab_pin.sym} 1770 -100 0 1 {name=l77 sig_type=std_logic lab=LOB}
-C {devices/lab_pin.sym} 1650 -180 0 1 {name=l78 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1650 -20 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 300 0 0 {name=MIN0P
 l=0.13u
 w=0.6u
@@ -734,10 +725,6 @@ C {devices/lab_pin.sym} 1120 770 0 1 {name=l204 sig_type=std_logic lab=B7}
 C {devices/lab_pin.sym} 1120 870 0 1 {name=l205 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 820 0 0 {name=l206 sig_type=std_logic lab=BN7}
 C {devices/lab_pin.sym} 1160 820 0 1 {name=l207 sig_type=std_logic lab=VSS}
-N 1900 -100 1880 -100 {lab=LOB}
-N 2100 -100 2120 -100 {lab=LO}
-N 2000 -160 2000 -180 {lab=VDD}
-N 2000 -40 2000 -20 {lab=VSS}
 N -1080 -360 -1080 -380 {lab=PB}
 N -1080 -300 -1080 -280 {lab=VSS}
 N -1120 -330 -1140 -330 {lab=IREF}
@@ -760,12 +747,6 @@ N -950 -130 -970 -130 {lab=BD}
 N -910 -130 -870 -130 {lab=VSS}
 N -760 -160 -760 -180 {lab=BX}
 N -760 -100 -760 -80 {lab=VSS}
-C {aquit_lo_buf.sym} 2000 -100 0 0 {name=XI2}
-C {devices/lab_pin.sym} 1880 -100 0 0 {name=l200 sig_type=std_logic lab=LOB}
-C {devices/lab_pin.sym} 2120 -100 0 1 {name=l201 sig_type=std_logic lab=LO}
-C {devices/lab_pin.sym} 2000 -180 0 1 {name=l202 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2000 -20 0 1 {name=l203 sig_type=std_logic lab=VSS}
-T {stand-in output chain: I1, I1B drives LOB, I2 drives LO} 1200 -260 0 0 0.4 0.4 {}
 T {threshold-referenced bias, Vgs(M1) across RB} -1100 -440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -330 0 0 {name=MB1
 l=2u
@@ -829,7 +810,7 @@ C {devices/lab_pin.sym} -970 -130 0 0 {name=l226 sig_type=std_logic lab=BD}
 C {devices/lab_pin.sym} -870 -130 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -760 -130 0 0 {name=RB
 w=0.5e-6
-l=67e-6
+l=70.8e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -838,3 +819,10 @@ m=1
 }
 C {devices/lab_pin.sym} -760 -180 0 1 {name=l228 sig_type=std_logic lab=BX}
 C {devices/lab_pin.sym} -760 -80 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {aquit_lo_out.sym} 1700 -100 0 0 {name=XOUT}
+C {devices/lab_pin.sym} 1600 -100 0 0 {name=l300 sig_type=std_logic lab=A1}
+C {devices/lab_pin.sym} 1800 -120 0 1 {name=l301 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 1800 -80 0 1 {name=l302 sig_type=std_logic lab=LOB}
+C {devices/lab_pin.sym} 1700 -180 0 1 {name=l303 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 -20 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {output chain: I1 on N3, dummy loads like I1 on N1 and N2} 1200 -260 0 0 0.4 0.4 {}

@@ -108,6 +108,7 @@ value="
 .control
 * ngspice ignores OMP_NUM_THREADS and runs two threads unless num_threads is set
 set num_threads=1
+set wr_singlescale
 let supply = @vsup[dc]
 let half = supply / 2
 
@@ -136,12 +137,26 @@ while index < length(codes)
   let stop = step * ceil(stop / step)
   tran 2p $&stop 0 $&step
 
-  * 10 periods at I1's output, crossings at VDD/2. The stand-in output chain cannot swing
-  * 30 fF fully at ss_hot, so LO itself is measured once the real chain exists.
+  * LO and LOB from the settling time on
+  let first_sample = floor(length(time) * (1 - mean(time ge settle)) + 0.5)
+  let last_sample = length(time) - 1
+  let t_window = time[first_sample, last_sample]
+  let lo_window = v(lo)[first_sample, last_sample]
+  let lob_window = v(lob)[first_sample, last_sample]
+
+  * A partial swing can still cross VDD/2 and give a frequency, so it stops the bench.
+  let low = 0.1 * supply
+  let high = 0.9 * supply
+  if vecmin(lo_window) ge low or vecmax(lo_window) le high or vecmin(lob_window) ge low or vecmax(lob_window) le high
+    echo error: LO or LOB does not swing from below 10 % to above 90 % of VDD at code $&code
+    quit 1
+  end
+
+  * 10 periods at LO, crossings at VDD/2
   let t_first = 0
   let t_last = 0
-  meas tran t_first when v(xdut.a1)=$&half rise=1 td=$&settle
-  meas tran t_last when v(xdut.a1)=$&half rise=11 td=$&settle
+  meas tran t_first when v(lo)=$&half rise=1 td=$&settle
+  meas tran t_last when v(lo)=$&half rise=11 td=$&settle
   if t_last <= t_first
     echo error: LO does not oscillate at code $&code
     quit 1
@@ -152,6 +167,10 @@ while index < length(codes)
     let f_probe_code0_ghz = frequency / 1e9
     echo f_probe_code0_ghz = $&f_probe_code0_ghz
   end
+
+  * time, LO and LOB for duty and skew in tune_post.py
+  setscale t_window
+  wrdata tune_wave_\{$&code\}.txt lo_window lob_window
   destroy all
   let stop = settle + 13 / (0.85 * freq[index])
   let index = index + 1

@@ -13,7 +13,7 @@ XMMP VBP VBP VDD VDD sg13_lv_pmos w=1.44u l=0.25u ng=1 m=1
 X1 N3 EN N1 VBP OUT VDD VSS aquit_lo_stage_en
 xd1 N1 ND1 vdd VSS aquit_lo_inv
 XI1 N3 A1 VDD VSS aquit_lo_inv
-XI2 A1 LO VDD VSS aquit_lo_inv
+XOUT A1 LO VDD VSS aquit_lo_inv
 XMIN0P BN0 CODE0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMIN0N BN0 CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMIB0P B0 BN0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -25,9 +25,12 @@ OPEN means that every failure is a row of `signoff/pending`, and the build accep
 Any other verdict fails the build.
 
 The lo configuration runs the short form of the tune bench (codes 0 to 16, both sides of
-every major carry, 240 to 255), the carry bench on the major carries and the drift bench,
-which trims each part at 27 C and holds the code at -20 and 85 C. The full 256-code sweep
-takes about 14 CPU-minutes a corner and runs outside CI for every release:
+every major carry, 240 to 255; frequency, steps, and LO's and LOB's duty, skew and swing),
+the carry bench on the major carries and the drift bench, which trims each part at 27 C and
+holds the code at -20 and 85 C. At tt, after a trim for 2.36 GHz, the power bench prints the
+VDD current and the crossing-time frequency against an FFT, and the pushing, startup and
+jitter benches print the stretch rows. The full 256-code sweep takes about 14 CPU-minutes a
+corner and runs outside CI for every release:
 
     signoff sim signoff/lo.toml tune_full --schematic
 
@@ -58,7 +61,7 @@ The Python packages (NumPy, SciPy, pytest, KLayout, Matplotlib) are pinned in
 | path | contents |
 |---|---|
 | `aquit/` | Python package: layout rules, device generators, primitives, cells, build, measurement |
-| `benches/` | post scripts that turn bench output into figures, and the ring study |
+| `benches/` | post scripts that turn bench output into figures, the command benches of `signoff/lo.toml`, and the studies run outside CI |
 | `xschem/` | schematics, symbols and testbenches, with `xschemrc` |
 | `signoff/` | sign-off configurations, the locked `NAME.limits.toml` tables, `pending` |
 | `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere, `faults/` the planted-fault patches |
