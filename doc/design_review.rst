@@ -491,7 +491,8 @@ repository ran.
      - One trim shared by the power, pushing, startup and jitter benches would save about
        2.3 CPU-minutes.
      - GNU time of the signoff run (run lo-chain-2026-12-22).
-     - Open: 51.7 CPU-minutes with the jitter run cut to 50 periods (run lo-chain-2026-12-22).
+     - Open: 51.7 CPU-minutes with the jitter run cut to 50 periods on a shared machine (run
+       lo-chain-2026-12-22); 45.0 in CI on a clean clone (commit bf5119c), whole run 67.8.
    * - R4-11
      - low
      - The largest step is 8.03 MHz against the plan's 8.0 MHz condition; the row's 10 MHz

@@ -525,8 +525,9 @@ the settling to 6 ns, and the DAC reference and base were drawn as one instance 
 full sweep is the bench tune_full, which runs outside CI for every release.
 
 With the drawn chain and the benches of the output (power, pushing, startup and jitter, each
-at tt only, since their rows name tt) run lo-chain-2026-12-22 took 51.7 CPU-minutes, 1.7 past
-the allowance. The jitter run was cut from 100 to 50 periods for it (RMS known to 10 %, about
+at tt only, since their rows name tt) run lo-chain-2026-12-22 took 51.7 CPU-minutes on a
+shared machine, 1.7 past the allowance, and CI on a clean clone of commit bf5119c 45.0 (the
+whole run 67.8). The jitter run was cut from 100 to 50 periods for it (RMS known to 10 %, about
 1.3 CPU-minutes less); each of the four new benches still runs its own trim, about 0.6
 CPU-minutes each. The miss stands as a listed weakness; sharing one trim, or a cut of the
 carry bench, are the next steps, and the extracted netlist and the faults will cost more.
