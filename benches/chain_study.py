@@ -12,6 +12,11 @@ and I3 for LOB, so that both outputs are driven by inverters; "i2a" sizes I2A, "
 "keep_out" one between LO and LOB. "tap" names the ring node that I1 takes (N3 if absent).
 "starved": [source_n, switch_n, source_p, switch_p] makes I1 and the dummy loads one starved
 stack a side on the ring's bias (VBP and OUT) in place of the inverter "i1".
+"ac": [cap_side_um, r_length_um] couples I1 and the dummy loads to their ring nodes through a
+MIM capacitor (cap_cmim, square) and biases each input from its own output through an rhigh
+resistor 0.5 um wide, with a PMOS on EN that holds the input at VDD while EN is low; "ac_mid":
+[w_um, l_um] splits that resistor in two with an NMOS gate of that size to VSS between; "settle"
+sets the time before the measured periods (s).
 """
 
 import argparse
@@ -33,7 +38,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import drift_study  # noqa: E402
 import powerup  # noqa: E402
-from aquit.measure import crossings, duty, frequency, read_wrdata  # noqa: E402
+from aquit.measure import MeasureError, crossings, duty, frequency, read_wrdata  # noqa: E402
 
 CORNERS = {name: (process, res, temp, iref)
            for name, (process, res, temp, _, iref) in powerup.corners().items()}
@@ -101,6 +106,24 @@ def netlist(text, chain):
         lines = [line.replace(f"XI1 {tap} A1 VDD VSS c_i1", f"XI1 {tap} A1 VBP OUT VDD VSS c_si1")
                  for line in lines]
         lines += [f"XD1 {others[0]} ND1 VBP OUT VDD VSS c_si1", f"XD2 {others[1]} ND2 VBP OUT VDD VSS c_si1"]
+    elif "ac" in chain:
+        # I1 and the dummy loads capacitively coupled, each input biased from its own output
+        side, length = chain["ac"]
+        if "ac_mid" in chain:
+            # the resistor in two halves with an NMOS gate to VSS between them, a T that keeps
+            # the output's edges off the input
+            mid_w, mid_l = chain["ac_mid"]
+            feedback = (f"XR IN MID VSS rhigh w=0.5e-6 l={length / 2}e-6 m=1 b=0\n"
+                        f"XR2 MID OUT VSS rhigh w=0.5e-6 l={length / 2}e-6 m=1 b=0\n"
+                        f"XCM VSS MID VSS VSS sg13_lv_nmos w={mid_w}u l={mid_l}u\n")
+        else:
+            feedback = f"XR IN OUT VSS rhigh w=0.5e-6 l={length}e-6 m=1 b=0\n"
+        cells.append(f".subckt c_ac RING OUT EN VDD VSS\n"
+                     f"XC RING IN cap_cmim w={side}u l={side}u\n" + feedback +
+                     f"XPU IN EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u\n"
+                     f"XI IN OUT VDD VSS c_i1\n.ends")
+        lines = [line.replace(f"XI1 {tap} A1 VDD VSS c_i1", f"XI1 {tap} A1 EN VDD VSS c_ac") for line in lines]
+        lines += [f"XD1 {others[0]} ND1 EN VDD VSS c_ac", f"XD2 {others[1]} ND2 EN VDD VSS c_ac"]
     elif chain.get("dummy", "inv") == "inv":
         lines += [f"XD1 {others[0]} ND1 VDD VSS c_i1", f"XD2 {others[1]} ND2 VDD VSS c_i1"]
     else:
@@ -131,8 +154,10 @@ def run(job):
     shutil.copy(drift_study.MODELS.parent / ".spiceinit", folder)
     (folder / "aquit_lo.spice").write_text(netlist(text, chain))
     head = drift_study.header(folder, process, res, temp, iref, 1.2, 0)
-    stop = SETTLE + 12 / 1.1e9
-    lines = [f"* output chain {corner} code {code}", f".include {head}", ".include aquit_lo.spice",
+    settle = chain.get("settle", SETTLE)
+    stop = settle + 12 / 1.1e9
+    lines = [f"* output chain {corner} code {code}", f".include {head}",
+             f".lib {drift_study.MODELS}/cornerCAP.lib cap_typ", ".include aquit_lo.spice",
              "Vsup VDD 0 1.2", "Viref VIREF 0 1.2", f"Iref VIREF IREF {iref}", "Ven EN 0 pwl(0 0 20p 1.2)",
              "Clo LO 0 30f", "Clob LOB 0 30f"]
     lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]
@@ -145,18 +170,29 @@ def run(job):
     if done.returncode:
         raise RuntimeError(f"{corner} code {code}: ngspice exit {done.returncode}")
     t, lo, lob, supply, n3, a1, a = read_wrdata(folder / "waves.txt", 7)
+    try:
+        return measure(t, lo, lob, supply, n3, a1, a, corner, code, settle)
+    except MeasureError as error:
+        # a chain that stops or misses the mid-rail is a row of the study, not its end
+        return dict(corner=corner, code=code, error=str(error))
+
+
+def measure(t, lo, lob, supply, n3, a1, a, corner, code, settle):
+    """Frequency, skews, supply current, swings and duties of one run."""
 
     # the supply over whole periods of LO
     rises = crossings(t, lo, 0.6, "rise")
-    rises = rises[rises > SETTLE][:PERIODS + 1]
+    rises = rises[rises > settle][:PERIODS + 1]
+    if rises.size < PERIODS + 1:
+        raise MeasureError(f"{rises.size} rises of LO after {settle:g} s, {PERIODS} periods need {PERIODS + 1}")
     inside = (t >= rises[0]) & (t <= rises[-1])
     idd = -np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    after = t > SETTLE
-    found = dict(corner=corner, code=code, f=frequency(t, lo, 0.6, SETTLE, PERIODS)[0],
-                 skew=skews(t, lo, lob, SETTLE), idd=idd, lo=(lo[after].min(), lo[after].max()),
+    after = t > settle
+    found = dict(corner=corner, code=code, f=frequency(t, lo, 0.6, settle, PERIODS)[0],
+                 skew=skews(t, lo, lob, settle), idd=idd, lo=(lo[after].min(), lo[after].max()),
                  lob=(lob[after].min(), lob[after].max()))
     for name, wave in (("LO", lo), ("LOB", lob), ("N3", n3), ("A1", a1), ("A", a)):
-        found[name] = duty(t, wave, 0.6, SETTLE, PERIODS)
+        found[name] = duty(t, wave, 0.6, settle, PERIODS)
     return found
 
 
@@ -180,6 +216,9 @@ def main(argv=None):
     with tempfile.TemporaryDirectory() as root, ProcessPoolExecutor(options.workers) as pool:
         jobs = [(text, options.chain, corner, code, root) for corner in corners for code in codes]
         for r in pool.map(run, jobs):
+            if "error" in r:
+                print(f"| {r['corner']} | {r['code']} | {r['error']} |||||||| ")
+                continue
             print(f"| {r['corner']} | {r['code']} | {r['f'] / 1e9:.3f} | {r['LO']:.1f} | {r['LOB']:.1f} | "
                   f"{r['skew'][0] * 1e12:.1f} / {r['skew'][1] * 1e12:.1f} | "
                   f"{r['N3']:.1f} / {r['A1']:.1f} / {r['A']:.1f} | {r['lo'][0]:.2f} to {r['lo'][1]:.2f} | "

@@ -589,8 +589,10 @@ the same size, and the gate only replaces one inverter's delay:
 With EN low, A is high, so LO is low and LOB high, as the plan's port table has it. The
 studies below (``benches/chain_study.py``) take LO from I2 and LOB from I3; the drawn cell
 exchanges the two outputs for the EN-low state (design review R4-9), which leaves the loads
-and the rows as they were, with LO's and LOB's figures exchanged. The change to the plan is reviewed as round
-R4 in the design review notes, whose findings are open (see below).
+and the rows as they were, with LO's and LOB's figures exchanged. The change to the plan had a
+design review of its own, round R4 in the design review notes. That review ran its own decks on
+three kinds of failure and lists what it did not examine (layout, the full sweep, the carry
+bench under mismatch, power-up with 62 units); its findings are open (see below).
 
 .. list-table:: The drawn chain (xschem/aquit_lo_out.sch and aquit_lo_inv; NMOS / PMOS widths in um, all 0.13 um long)
    :header-rows: 1
@@ -748,6 +750,17 @@ DAC at 62 units: the range rows hold, skew is met, and three duty rows miss by u
 does, together with a ring that keeps its range under that load. The review (R4-1, R4-4) also
 proposes a loop that trims I1's threshold from the averages of LO and LOB. Each needs its own
 review, and the duty rows stay printed as unmet with their best figures until one is drawn.
+
+A capacitively coupled first stage (study only, run chain-study-3-2026-12-22): I1 and the two
+dummy loads each coupled to their ring node through a cap_cmim of about 15 fF, each input biased
+from its own output through rhigh (2 x 17 um with an NMOS gate to VSS between the halves), and a
+PMOS on EN holding the input at VDD while EN is low. With I1B, I2A, I2 and I3 re-sized, the
+study gave LO 46.4 to 51.8 % and LOB 47.1 to 50.6 %, skew at most 8.1 ps, and 2.193 / 2.556 GHz
+at the two range conditions, at codes 0, 55, 128 and 255 at all five corners. It costs about
+13 uA more at code 55 (516.4 uA), and the ring's frequency moves with the resistor's length,
+through paths not yet separated. It is not drawn and no signoff run covers it; drawing it needs
+the review that the plan's changes get, the own benches' headers with the kit's capacitor
+library, and the full sweep.
 
 Current by part
 ---------------

@@ -83,3 +83,36 @@ def test_netlist_with_a_starved_first_stage():
                  "XD2 N2 ND2 VBP OUT VDD VSS c_si1", "XMN2 OUT IN XN VSS sg13_lv_nmos w=0.6u l=0.13u"):
         assert line in found
     assert "XI1 N3 A1 VDD VSS c_i1" not in found
+
+
+def test_netlist_with_a_coupled_first_stage():
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    chain = CHAIN | {"lob": "split", "i2a": [0.6, 1.5], "ac": [3.2, 34]}
+    found = chain_study.netlist(text, chain)
+    for line in ("XI1 N3 A1 EN VDD VSS c_ac", "XD1 N1 ND1 EN VDD VSS c_ac", "XD2 N2 ND2 EN VDD VSS c_ac",
+                 "XC RING IN cap_cmim w=3.2u l=3.2u", "XR IN OUT VSS rhigh w=0.5e-6 l=34e-6 m=1 b=0",
+                 "XPU IN EN VDD VDD sg13_lv_pmos", "XI IN OUT VDD VSS c_i1"):
+        assert line in found
+    assert "XR2" not in found
+
+
+def test_netlist_with_a_coupled_first_stage_and_a_tee():
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    chain = CHAIN | {"lob": "split", "i2a": [0.6, 1.5], "ac": [3.2, 34], "ac_mid": [2, 2]}
+    found = chain_study.netlist(text, chain)
+    for line in ("XR IN MID VSS rhigh w=0.5e-6 l=17.0e-6", "XR2 MID OUT VSS rhigh w=0.5e-6 l=17.0e-6",
+                 "XCM VSS MID VSS VSS sg13_lv_nmos w=2u l=2u"):
+        assert line in found
+
+
+def test_netlist_with_a_garbled_coupling_fails():
+    text = (ROOT / "build" / "netlist" / "aquit_lo.spice").read_text()
+    with pytest.raises(ValueError):
+        chain_study.netlist(text, CHAIN | {"lob": "split", "i2a": [0.6, 1.5], "ac": [3.2]})
+
+
+def test_a_chain_that_stops_is_an_error_not_a_figure():
+    t = np.linspace(0, 20e-9, 2001)
+    flat = np.zeros_like(t)
+    with pytest.raises(chain_study.MeasureError):
+        chain_study.measure(t, flat, flat, flat, flat, flat, flat, "tt", 0, chain_study.SETTLE)
