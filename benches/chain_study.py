@@ -156,8 +156,7 @@ def run(job):
     head = drift_study.header(folder, process, res, temp, iref, 1.2, 0)
     settle = chain.get("settle", SETTLE)
     stop = settle + 12 / 1.1e9
-    lines = [f"* output chain {corner} code {code}", f".include {head}",
-             f".lib {drift_study.MODELS}/cornerCAP.lib cap_typ", ".include aquit_lo.spice",
+    lines = [f"* output chain {corner} code {code}", f".include {head}", ".include aquit_lo.spice",
              "Vsup VDD 0 1.2", "Viref VIREF 0 1.2", f"Iref VIREF IREF {iref}", "Ven EN 0 pwl(0 0 20p 1.2)",
              "Clo LO 0 30f", "Clob LOB 0 30f"]
     lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]
@@ -180,15 +179,14 @@ def run(job):
 def measure(t, lo, lob, supply, n3, a1, a, corner, code, settle):
     """Frequency, skews, supply current, swings and duties of one run."""
 
+    f = frequency(t, lo, 0.6, settle, PERIODS)[0]  # raises MeasureError without PERIODS + 1 rises
     # the supply over whole periods of LO
     rises = crossings(t, lo, 0.6, "rise")
     rises = rises[rises > settle][:PERIODS + 1]
-    if rises.size < PERIODS + 1:
-        raise MeasureError(f"{rises.size} rises of LO after {settle:g} s, {PERIODS} periods need {PERIODS + 1}")
     inside = (t >= rises[0]) & (t <= rises[-1])
     idd = -np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])
     after = t > settle
-    found = dict(corner=corner, code=code, f=frequency(t, lo, 0.6, settle, PERIODS)[0],
+    found = dict(corner=corner, code=code, f=f,
                  skew=skews(t, lo, lob, settle), idd=idd, lo=(lo[after].min(), lo[after].max()),
                  lob=(lob[after].min(), lob[after].max()))
     for name, wave in (("LO", lo), ("LOB", lob), ("N3", n3), ("A1", a1), ("A", a)):

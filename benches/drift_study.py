@@ -29,6 +29,7 @@ def header(folder, process, res, temp, iref, vdd, seed):
     text = "\n".join([f"* {process} {res} {temp} C sample {seed}",
                       f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
                       f".lib {MODELS}/cornerRES.lib res_{res}{suffix}",
+                      f".lib {MODELS}/cornerCAP.lib cap_typ",
                       f".option seed={seed or 1}",
                       f".temp {temp}",
                       f".param vdd={vdd}",
