@@ -759,8 +759,9 @@ study gave LO 46.4 to 51.8 % and LOB 47.1 to 50.6 %, skew at most 8.1 ps, and 2.
 at the two range conditions, at codes 0, 55, 128 and 255 at all five corners. It costs about
 13 uA more at code 55 (516.4 uA), and the ring's frequency moves with the resistor's length,
 through paths not yet separated. It is not drawn and no signoff run covers it; drawing it needs
-the review that the plan's changes get, the own benches' headers with the kit's capacitor
-library, and the full sweep.
+the review that the plan's changes get, the kit's capacitor library in the corner headers that
+the power-up, code-step, current-split and headroom benches and aquit/lo_deck.py each write (the
+study's shared header has it), and the full sweep.
 
 Current by part
 ---------------
