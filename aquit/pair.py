@@ -2,7 +2,7 @@
 
 import math
 
-from . import cells
+from .block import Block
 from .primitives import interdigitate
 
 # device -> guard ring and the rail that ties the ring, the bodies and the dummy gates
@@ -41,6 +41,6 @@ def matched_pair(device="sg13_lv_nmos", w=5.0, l=1.0, fingers=4, kit="ihp-sg13g2
     regions, gates = interdigitate(pattern(fingers), {"A": "D1", "B": "D2"},
                                    {"A": "G1", "B": "G2"}, "S")
 
-    block = cells.Block(name, kit)
+    block = Block(name, kit)
     block.add(device, w, l, regions, gates, rail, ring, rail)
     return block.finish(["D1", "D2", "G1", "G2", "S", rail])

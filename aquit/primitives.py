@@ -58,7 +58,10 @@ def finger_array(canvas, device, w, l, regions, gates, dummy_gate, x0=0, y0=0, h
                  widths=None):
     """A strip with a tied-off dummy at each end, gate rails above and source/drain rails below.
 
-    widths, where given, sets each finger's own width; a dummy takes its neighbour's."""
+    widths, where given, sets each finger's own width; a dummy takes its neighbour's.
+    dummy_gate is one net for both dummies or a (left, right) pair. A dummy whose gate is the
+    net of its end region has all three terminals on one net, and LVS drops it, so a strip
+    that ends on a signal can be drawn for a schematic that lists no dummies."""
     tech = canvas.tech
     if len(gates) + 1 != len(regions):
         raise ValueError(f"{len(gates)} gates need {len(gates) + 1} regions, got {len(regions)}")
@@ -68,10 +71,14 @@ def finger_array(canvas, device, w, l, regions, gates, dummy_gate, x0=0, y0=0, h
     if len(lengths) != len(gates) or len(heads) != len(gates) or len(widths) != len(gates):
         raise ValueError("one length, one head and one width per finger")
     # dummy heads hang outwards, clear of the first and last contacted region
-    fingers = [Finger(dummy_gate, lengths[0], "left", widths[0])]
+    if isinstance(dummy_gate, str):
+        dummy_gate = (dummy_gate, dummy_gate)
+    if len(dummy_gate) != 2:
+        raise ValueError(f"dummy_gate is one net or a (left, right) pair, not {dummy_gate!r}")
+    fingers = [Finger(dummy_gate[0], lengths[0], "left", widths[0])]
     fingers += [Finger(gate, length, head, width)
                 for gate, length, head, width in zip(gates, lengths, heads, widths)]
-    fingers += [Finger(dummy_gate, lengths[-1], "right", widths[-1])]
+    fingers += [Finger(dummy_gate[1], lengths[-1], "right", widths[-1])]
     regions = [regions[0]] + list(regions) + [regions[-1]]
     strip = mos_strip(canvas, device, w, fingers, regions, x0, y0)
     array = Array(strip)

@@ -9,6 +9,10 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
 }
 # The kit rc builds its paths from env(PDK), which may name another kit.
 set env(PDK) ihp-sg13g2
+# The kit rc reads env(PWD), which a shell sets and make or a plain exec may not.
+if {![info exists env(PWD)] || $env(PWD) eq {}} {
+  set env(PWD) [pwd]
+}
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # project cells
