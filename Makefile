@@ -7,7 +7,7 @@ PY = .venv/bin/python
 
 # cell schematics, netlisted as .subckt CELL
 CELLS = aquit_mos_array aquit_mos_array_p aquit_guard_sub aquit_guard_nwell \
-        aquit_mirror_array aquit_pair aquit_lo_stage aquit_lo_buf aquit_lo_tgate \
+        aquit_mirror_array aquit_pair aquit_rppd aquit_lo_stage aquit_lo_buf aquit_lo_tgate \
         aquit_lo_inv aquit_lo_dac aquit_lo_stage_en aquit_lo_out aquit_lo
 
 # testbenches, netlisted as plain decks
@@ -26,7 +26,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 BENCH_NETLISTS = $(BENCHES:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all venv gds netlist layout signoff test clean
+.PHONY: all venv gds netlist layout extracted signoff test clean
 .DELETE_ON_ERROR:
 
 all: layout signoff
@@ -60,8 +60,19 @@ $(BENCH_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SCHEMAT
 
 layout: gds netlist
 
+# Magic's extraction of the block through signoff, with parallel units merged for the benches
+EXTRACTED = build/extracted/aquit_lo.merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): layout
+	@mkdir -p build/extracted
+	signoff extract signoff/lo.toml aquit_lo -D merged=
+	$(PY) -m aquit.merge build/extracted/aquit_lo.spice $@
+	$(PY) -m aquit.netlist_check $@
+
 # PARTIAL and FAIL both fail here; OPEN passes only with every failure in signoff/pending
-signoff: layout
+signoff: layout extracted
 	@mkdir -p build
 	@failed=; \
 	for name in $(CONFIGS); do \
@@ -74,7 +85,7 @@ signoff: layout
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed" >&2; exit 1; fi
 
-test: venv netlist
+test: venv netlist extracted
 	$(PY) -m pytest -q tests
 
 clean:

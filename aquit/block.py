@@ -56,11 +56,11 @@ class Block:
         self.tech = self.canvas.tech
         self.groups = []
         self.top = None
-        self.rails = {}       # net -> Metal2 rails as (x1, y1, x2, y2), once finished
+        self.rails = self.canvas.rails
 
     def group(self, kind, net, tie_every=None):
         if self.groups and self.groups[-1].outer is None:
-            self.groups[-1].close()
+            self.top = self.groups[-1].close()[3]
         bottom = 0 if self.top is None else self.top + RING_GAP
         group = Group(self, kind, net, bottom, tie_every)
         self.groups.append(group)

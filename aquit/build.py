@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from .cells import CELLS
+from .library import CELLS
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 from . import pair
 from .block import Block
 from .primitives import interdigitate, starved_stack
+from .resistors import rppd_cell
 
 
 def mos_array(kit="ihp-sg13g2", device="sg13_lv_nmos"):
@@ -50,6 +51,45 @@ def lo_stage(kit="ihp-sg13g2", order="rail", wn=(2.0, 0.5), wp=(4.0, 1.0), l=0.1
         sides.append(dict(w=max(starve, switch), l=l, regions=regions, gates=gates,
                           heads=heads, widths=widths))
     return inverter_pair("aquit_lo_stage", *sides, ["IN", "OUT", "VBP", "VBN", "VDD", "VSS"], kit)
+
+
+def lo_stage_en(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, l=0.13):
+    """Stage 1: the starved stage with an EN switch in each NMOS stack and a PMOS pull-up on EN.
+
+    The schematic lists no dummies, so every dummy has all three terminals on one net."""
+    starve, switch = wn
+    block = Block("aquit_lo_stage_en", kit)
+    block.add("sg13_lv_nmos", max(wn), l, ["VSS", None, None, "OUT", None, None, "VSS"],
+              ["VBN", "EN", "IN", "IN", "EN", "VBN"], "VSS", "sub", "VSS",
+              heads=["left", "centre", "join", "joined", "centre", "right"],
+              widths=[starve, switch, switch, switch, switch, starve])
+    regions, gates, heads = starved_stack("VDD", "OUT", "VBP", "IN")
+    group = block.group("nwell", "VDD")
+    group.row("sg13_lv_pmos", max(wp), l, regions, gates, "VDD", heads,
+              [wp[0] if gate == "VBP" else wp[1] for gate in gates])
+    # two half-width fingers keep the dummies on VDD: a dummy on OUT takes the ring node's
+    # whole Metal1 area as its source area in Magic's extraction
+    group.row("sg13_lv_pmos", w_pull / 2, l, ["VDD", "OUT", "VDD"], ["EN", "EN"], "VDD")
+    return block.finish(["IN", "EN", "OUT", "VBP", "VBN", "VDD", "VSS"])
+
+
+def lo_out(kit="ihp-sg13g2", l=0.13):
+    """Phase splitter: I1B drives A; LOB through I2A and I2, LO through the always-on gate and I3.
+
+    Widths (NMOS, PMOS) are those of xschem/aquit_lo_out.sch, two fingers a side."""
+    stages = [("IN", "A", 0.49, 0.93), ("A", "AL", 0.365, 1.0), ("AL", "LOB", 0.88, 1.715),
+              ("AB", "LO", 1.0, 1.85)]
+    gate_n, gate_p = 0.35, 0.45
+    block = Block("aquit_lo_out", kit)
+    for device, ring, rail, index, gate_net in (("sg13_lv_nmos", "sub", "VSS", 2, "VDD"),
+                                                ("sg13_lv_pmos", "nwell", "VDD", 3, "VSS")):
+        group = block.group(ring, rail)
+        for stage in stages:
+            source, drain, width = stage[0], stage[1], stage[index]
+            group.row(device, width, l, [rail, drain, rail], [source, source], rail)
+        group.row(device, gate_n if rail == "VSS" else gate_p, l, ["A", "AB", "A"],
+                  [gate_net, gate_net], rail)
+    return block.finish(["IN", "LO", "LOB", "VDD", "VSS"])
 
 
 def lo_inv(kit="ihp-sg13g2", wn=0.42, wp=0.93, l=0.13):
@@ -207,4 +247,7 @@ CELLS = {
     "aquit_lo_buf": lambda kit: lo_buf(kit),
     "aquit_lo_tgate": lambda kit: lo_tgate(kit),
     "aquit_lo_inv": lambda kit: lo_inv(kit),
+    "aquit_rppd": lambda kit: rppd_cell(kit),
+    "aquit_lo_stage_en": lambda kit: lo_stage_en(kit),
+    "aquit_lo_out": lambda kit: lo_out(kit),
 }

@@ -12,6 +12,7 @@ class Canvas:
         self.layout.dbu = tech.dbu
         self.cell = self.layout.create_cell(name)
         self.ports = {}
+        self.rails = {}       # net -> Metal2 rails (x1, y1, x2, y2) that a router may land on
 
     def _index(self, layer):
         number, datatype = self.tech.layer(layer)

@@ -8,16 +8,18 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "aquit_lo.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "aquit_lo.merged.spice"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def deck(process, temp, iref, code, stop, measures, res="typ"):
+def deck(process, temp, iref, code, stop, measures, res="typ", netlist=NETLIST):
     """EN rises at t = 0 from the operating point; measures are control lines that echo
     'RESULT <values>'."""
-    if not NETLIST.exists():
-        raise FileNotFoundError(f"{NETLIST} is missing; run make layout first")
+    netlist = pathlib.Path(netlist)
+    if not netlist.exists():
+        raise FileNotFoundError(f"{netlist} is missing; run make layout and make extracted first")
     lines = [f"* aquit_lo {process} {temp} C code {code}", f".lib cornerMOSlv.lib mos_{process}",
-             f".lib cornerRES.lib res_{res}", f".temp {temp}", f".include {NETLIST}",
+             f".lib cornerRES.lib res_{res}", f".temp {temp}", f".include {netlist}",
              "Vsup VDD 0 1.2", f"Iref VDD IREF {iref}", "Ven EN 0 pwl(0 0 20p 1.2)",
              "Clo LO 0 30f", "Clob LOB 0 30f"]
     lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]

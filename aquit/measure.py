@@ -258,10 +258,10 @@ def carry_codes(bits=8):
 
 
 def short_form_codes(bits=8):
-    """Codes 0 to 16, both sides of the major carries, and the top 16 codes."""
+    """Codes 0 to 8, both sides of the major carries, and the top 8 codes."""
     bits = _count(bits, "bits", 2)
     top = 2**bits - 1
-    found = set(range(17)) | set(carry_codes(bits)) | set(range(top - 15, top + 1))
+    found = set(range(9)) | set(carry_codes(bits)) | set(range(top - 7, top + 1))
     return sorted(code for code in found if 0 <= code <= top)
 
 

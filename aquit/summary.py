@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from .cells import CELLS
+from .library import CELLS
 
 
 def gates(canvas):

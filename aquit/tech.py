@@ -16,14 +16,17 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
-# rule values in um, named as in the SG13G2 layout rules (chapter 5 and section 7.2.2)
+# rule values in um, named as in the SG13G2 layout rules (chapters 5 and 6, section 7.2.2)
 RULES = {
     "grid": 0.005,
     "NW.a": 0.62,
@@ -53,6 +56,14 @@ RULES = {
     "pSD.i": 0.30,
     "pSD.j": 0.30,
     "pSD.k": 0.25,
+    "EXTB.a": 0.31,
+    "EXTB.b": 0.31,
+    "EXTB.c": 0.31,
+    "Sal.a": 0.42,
+    "Sal.b": 0.42,
+    "Sal.c": 0.20,
+    "Sal.d": 0.20,
+    "Sal.e": 0.20,
     "Cnt.a": 0.16,
     "Cnt.b": 0.18,
     "Cnt.c": 0.07,
@@ -77,6 +88,11 @@ RULES = {
     "Vn.b": 0.22,
     "Vn.c": 0.005,
     "Vn.c1": 0.05,
+    "Rppd.a": 0.50,
+    "Rppd.b": 0.18,
+    "Rppd.c": 0.20,
+    "Rppd.d": 0.18,
+    "Rppd.e": 0.50,
     "LU.a": 20.0,
     "LU.b": 20.0,
 }

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import drift  # noqa: E402
 from aquit import lo_deck  # noqa: E402
-from aquit.measure import MeasureError, crossings, read_wrdata, successive_approximation  # noqa: E402
+from aquit.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "aquit_lo.spice"
 RING = ("N1", "N2", "N3")
@@ -291,8 +291,7 @@ def hand_estimate(density, found):
 # simulations
 def trim(folder, header, netlist, vdd, iref):
     """(code, f) that the drift bench's trim picks at 27 C."""
-    return successive_approximation(
-        lambda trial: drift.simulate(folder, header, netlist, drift.TRIM_TEMP, trial, vdd, iref), drift.TARGET)
+    return drift.trim(folder, header, netlist, vdd, iref)
 
 
 def static_noise(folder, header, netlist, code, vdd, iref, rail=None):

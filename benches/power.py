@@ -11,8 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import drift  # noqa: E402
 from aquit import lo_deck  # noqa: E402
-from aquit.measure import (MeasureError, crossings, fft_frequency, frequency, read_wrdata,  # noqa: E402
-                           successive_approximation)
+from aquit.measure import MeasureError, crossings, fft_frequency, frequency, read_wrdata  # noqa: E402
 
 TARGET = 2.36e9
 LOAD = 30e-15
@@ -26,7 +25,7 @@ REACH = 10e6
 SPREAD = 0.01
 
 
-def deck(header, netlist, code, vdd, iref, stop, nominal=None, load=LOAD):
+def deck(header, netlist, code, vdd, iref, stop, nominal=None, load=LOAD, step=drift.STEP):
     """EN rises at t = 0 from the EN-low operating point; v(lo) and the currents of VDD and of
     IREF's own source go to wave.txt, and RESULT is the last time point. IREF's source stays at
     the nominal VDD whatever vdd is."""
@@ -45,7 +44,7 @@ def deck(header, netlist, code, vdd, iref, stop, nominal=None, load=LOAD):
               ".control",
               "set num_threads=1",
               "save v(lo) i(vsup) i(vref)",
-              f"tran 2p {stop:.10g} 0 {drift.STEP:g}",
+              f"tran 2p {stop:.10g} 0 {step:g}",
               "set wr_singlescale",
               "wrdata wave.txt v(lo) i(vsup) i(vref)",
               "let finish = vecmax(time)",
@@ -83,19 +82,23 @@ def steady_frequency(t, lo, vdd):
     return f
 
 
-def lo_frequency(folder, header, netlist, code, vdd, iref, nominal=None):
+def lo_frequency(folder, header, netlist, code, vdd, iref, nominal=None, guess=None):
     name = f"f_{code}_{vdd:g}"
-    t, lo, _, _ = simulate(folder, name, deck(header, netlist, code, vdd, iref, drift.STOP, nominal), drift.STOP)
-    try:
-        return steady_frequency(t, lo, vdd)
-    except MeasureError as error:
-        raise MeasureError(f"{name}: {error}") from None
+    for stop, step in (drift.window(guess), (drift.LONG_STOP, drift.STEP)):
+        t, lo, _, _ = simulate(folder, name, deck(header, netlist, code, vdd, iref, stop, nominal, step=step),
+                               stop)
+        try:
+            return steady_frequency(t, lo, vdd)
+        except MeasureError as error:
+            if stop == drift.LONG_STOP:
+                raise MeasureError(f"{name}: {error}") from None
 
 
 def trim(folder, header, netlist, vdd, iref):
     """(code, f) picked for TARGET by successive approximation, measured at v(lo); a code at the
     end of the range that leaves f further than REACH from TARGET is refused."""
-    code, f = successive_approximation(lambda code: lo_frequency(folder, header, netlist, code, vdd, iref), TARGET)
+    code, f = drift.trim(folder, header, netlist, vdd, iref,
+                         lambda code, guess: lo_frequency(folder, header, netlist, code, vdd, iref, guess=guess))
     if abs(f - TARGET) > REACH:
         raise MeasureError(f"{TARGET / 1e9:g} GHz is out of reach: code {code} gives {f / 1e9:.4f} GHz")
     return code, f

@@ -25,7 +25,7 @@ def run(folder, header, netlist, vdd, iref):
     low, _, high = supplies(vdd)
     found = {vdd: f}
     for supply in (low, high):
-        found[supply] = power.lo_frequency(folder, header, netlist, code, supply, iref, vdd)
+        found[supply] = power.lo_frequency(folder, header, netlist, code, supply, iref, vdd, guess=f)
     return code, found
 
 

@@ -75,8 +75,11 @@ Order of work).
        t = 0, and the measurement covers at least 10 periods after a fixed settling time.
      - Step 3: a unit case at codes 0 and 255 on every corner, in which the short run
        matches a long run within 0.2 LSB.
-     - Met at schematic level by ``tests/test_lo_settle.py`` with 10 ns of settling;
-       5 ns read about one LSB high at ss_hot. To be repeated on the extracted netlist.
+     - Met at schematic level with 6 ns of settling; 5 ns read about one LSB high at ss_hot
+       with the first bias. Missed on the extracted block: ``tests/test_lo_settle.py``, now on
+       the merged extraction, finds code 0 read 0.57 to 0.66 LSB high at every corner after
+       6 ns, while code 255 stays within 0.19 LSB; the test stays in as a strict xfail, a
+       listed miss.
    * - DR-4
      - high
      - One code needs 13 ns of simulated time, which costs 3 to 4.5 s for the bare ring
@@ -95,7 +98,14 @@ Order of work).
        OMP_NUM_THREADS). The full sweep is about 15 CPU-minutes a corner, so CI runs the
        short form and the full sweep is the bench tune_full outside CI. The premise that
        merging leaves the statistics unchanged is wrong for this kit (finding P-1).
-       Extracted timing open (steps 5 and 6).
+       Extracted part (step 4a): one code of the tune deck on Magic's extraction of
+       aquit_lo costs 31 CPU-seconds with its 857 devices and 7.5 with parallel units merged
+       into instances of at most 8 (226 instances, ``aquit/merge.py``), at the 10 ps step.
+       The extracted ring runs near 1 GHz, so runs are longer; with each run's step sized
+       from a probe a code costs about 5 CPU-seconds. A whole lo run took 272 CPU-minutes
+       with 10 ps steps, 102 with the tune and carry steps sized from the probe, and less in
+       CI with the drift runs sized too and the short form cut to 25 codes (see the
+       oscillator notes, section CPU budget). Open: lo stays above its 50 CPU-minutes.
    * - DR-5
      - medium
      - At 2.36 GHz the ring and masters of the stand-ins draw 119 to 138 uA, against
@@ -328,8 +338,10 @@ two name what this repository ran.
        its test cell move to step 5. A MOS resistor in triode was studied as the fallback
        and drifts about twice as much.
      - The schematic uses the kit's rppd device for RB (xschem/aquit_lo.sch); the rppd
-       generator and its test cell in ``signoff/primitives.toml`` come with the layout.
-     - Schematic done; generator open (step 5).
+       generator ``aquit.resistors.rppd`` and its test cell aquit_rppd in
+       ``signoff/primitives.toml`` (DRC, LVS and extraction), and RB drawn in aquit_lo.
+     - Met: aquit_rppd extracts at its drawn 0.5 x 5 um and a 0.5 x 70.8 um copy at its drawn
+       size; RB passes LVS in aquit_lo (run lo-extracted-2026-12-22).
    * - R3-5
      - medium
      - The trim codes at the row corners are 128 (ss, wcs, 9.8 uA) and 34 (ff, bcs,
@@ -514,6 +526,73 @@ at their conditions; the smallest step 1.32 MHz and duty smooth across the carri
 Not examined: layout and parasitics, the full sweep, the carry bench under mismatch, drift at
 ss and ff with wcs resistors, power-up and code-step settling with 62 units, and sf and fs
 under mismatch.
+
+Review of the ring's wiring (R6)
+--------------------------------
+
+A run outside the project put the extracted wiring of the laid-out leaf cells into the
+aquit_lo netlist and found f at code 255 at ss_hot at 1.07 GHz against 2.615 GHz bare. One
+reviewer who had no part in the run reproduced it, calibrated Magic on small structures,
+solved the kit's layer stack for two coupled lines and changed the order of work: the block
+is laid out whole first, and the ring is resized on its extraction (AQUIT architecture,
+section Ring speed with its own wiring). The rows below are the ones that this step covers;
+R6-2's comparison of two extractors and R6-4's analysis of range against current come with
+our own extraction and the ring's redraw.
+
+.. list-table:: Findings of the review of the ring's wiring
+   :header-rows: 1
+   :widths: 6 8 30 30 26 12
+
+   * - id
+     - severity
+     - failing case
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R6-1
+     - medium
+     - The run kept schematic devices with the kit's pre-layout allowance and added Magic's
+       wiring, which counts the same overlap twice: 1.200 GHz with pre_layout=0 and 1.221 GHz
+       with the extracted leaf devices, against 1.070 GHz.
+     - Wiring is only ever added to extracted devices, and the block's own extraction
+       replaces any such sum.
+     - ``aquit.netlist_check`` fails on a subcircuit that holds wiring capacitors beside a kit
+       MOS without pre_layout=0; ``make extracted`` runs it on the netlist that the benches
+       simulate, and ``tests/test_netlist_check.py`` holds its cases.
+     - Met: the merged extraction of aquit_lo holds 226 kit MOS beside its wiring, none
+       pre-layout (run lo-extracted-2026-12-22).
+   * - R6-2
+     - high
+     - Magic gives 228 aF/um between Metal2 lines at 0.21 um where a field solve of the kit's
+       layer stack gives about 131, and the plan's wiring target named no extractor.
+     - Every wiring target names its extractor; both extractors are held on two 10 um Metal2
+       lines at 0.21 um against a hand value, and the ring nodes within about 25 % of each
+       other.
+     - ``aquit/structures.py`` with ``tests/test_structures.py`` and
+       ``tests/cases/coupled_m2.json`` (run coupled-m2-2026-12-22).
+     - Structure in: hand 140.67, our own field solve 132.76, Magic 227.67 aF/um. The second
+       extractor and the 25 % comparison on the ring nodes are open (step 6).
+   * - R6-3
+     - high
+     - About 10 of the 14 fF on a ring node are each leaf cell's own pin rails and risers at
+       minimum space beside VDD, VSS, VBN and VBP; in the block those rails are the routing,
+       so a leaf extraction plus a routing estimate counts them twice.
+     - The block is laid out whole as drawn and extracted as one, before the ring is resized;
+       no sum of leaf extractions.
+     - signoff's DRC, LVS and extraction of aquit_lo in ``signoff/lo.toml``; the node
+       capacitance by part from that extraction (``benches/node_caps.py``).
+     - Met: aquit_lo passes DRC and LVS, and each ring node carries 21.5 to 24.1 fF of Magic's
+       wiring on the whole block (runs lo-extracted-2026-12-22 and node-caps-2026-12-22).
+   * - R6-5
+     - high
+     - A ring sized for its wiring would run at 3.5 GHz at ff_cold code 0 on the bare
+       schematic, and a row once met fails CI when missed, so pending rows for schematic
+       items cannot carry the resizing.
+     - The block is laid out whole first, so that signoff judges the extracted block and the
+       schematic items give way to it.
+     - ``signoff run signoff/lo.toml`` on the laid-out block in CI.
+     - Met: every lo row is judged on the extraction; the rows missed there stand in
+       signoff/pending with their extracted figures (run lo-extracted-2026-12-22).
 
 A row changes its status only when the test or run it names exists and passes, and the
 row then names the run that made each of its figures.

@@ -165,9 +165,16 @@ to VDD (section Current cuts).
 The tune bench solves the operating point with EN low, raises EN at t = 0, waits 6 ns and
 measures 10 periods of LO; it also prints LO's and LOB's duty, the skew between them and
 their swing, and stops on a swing that misses 10 % or 90 % of VDD. The carry and drift benches
-time I1's output, which runs at the same frequency. A test (``tests/test_lo_settle.py``) holds the 6 ns start against a 40 ns run
-within 0.2 LSB at codes 0 and 255 on every corner. With the present bias 5 ns is already
-within 0.12 LSB; with the first bias 5 ns read about one LSB high at ss_hot.
+time I1's output, which runs at the same frequency. Each run of the tune and carry benches
+starts with a probe at its first code, long enough for 0.5 GHz, and then keeps one time step
+for all its codes, a 50th of the probe's period at 85 % of its frequency but never below
+10 ps, so that the step's error still cancels in the steps. On the schematic that is the
+10 ps of the earlier runs; on the extracted block, which runs near 1 GHz, it is 20 to 40 ps.
+The drift and power benches keep 10 ps and size each run's length from the codes already
+measured. A test (``tests/test_lo_settle.py``) holds the 6 ns start against a run from 28 ns on
+within 0.2 LSB at codes 0 and 255 on every corner, on the extracted block. On the schematic,
+with the present bias, 5 ns was already within 0.12 LSB; with the first bias 5 ns read about
+one LSB high at ss_hot.
 
 .. list-table:: Short-form tune bench on the schematic with the drawn output chain (run lo-chain-2026-12-22)
    :header-rows: 1
@@ -510,6 +517,166 @@ a smallest carry step of 2.72 MHz (ss_hot) and a largest of 7.78 MHz (ff_cold) o
 samples, against the rows' 0 and 10 MHz. With the drawn chain and 62 reference units the
 largest carry step grew with the unit current, to 9.03 MHz (ff_cold sample 1), and the
 smallest is 2.16 MHz (ss_hot sample 6; run lo-chain-2026-12-22).
+
+Layout
+------
+
+aquit_lo is drawn whole by ``aquit/lo.py`` from the cells of the primitive library, and
+signoff judges every lo row on its extraction. The DAC (aquit_lo_dac, 433 x 218 um) lies at
+the bottom. A routing channel runs along its top edge, and every other cell sits in one row
+above the channel, each in its own p+ and n-well rings:
+
+.. list-table:: The row, left to right
+   :header-rows: 1
+
+   * - cell
+     - contents
+   * - aquit_lo_code0 to aquit_lo_code7
+     - the two inverters of each code bit (CODEk to BNk to Bk), NMOS 0.3 um and PMOS 0.6 um
+   * - aquit_lo_bias
+     - MIR with MDR in the middle of its strip, MB1, M1, M2 and the NMOS master and its copy
+       in the p+ ring; the PMOS master, MPB and MPS in the n-well ring
+   * - aquit_lo_rb
+     - RB, rppd 0.5 x 70.8 um, in a p+ ring
+   * - XD2, X3, XI1, X1, XD1, X2
+     - the ring: the dummy load on N2, stage 3, I1, the enable stage, the dummy load on N1,
+       stage 2
+   * - aquit_lo_out
+     - the phase splitter, NMOS rows in one p+ ring and PMOS rows in one n-well ring
+
+The ring's order keeps N3 and N1 within three cells each, with I1 beside N3, and N2 closes
+the ring across the six cells. Every cell brings its nets out on Metal2 rails. A Metal3 drop
+lands on one rail of each net of a cell (the lowest in the row, the highest in the DAC) and
+runs to that net's Metal2 track in the channel. Tracks are packed from the left edge, so nets
+whose spans do not overlap share a track. The ring nodes N1, N2, N3 and I1's output A1 keep a
+free track on each side and a 1 um drop pitch, so no ring node runs at minimum space beside
+another net in the channel. VDD and VSS have tracks four pitches wide, with Mn.e's space to
+their neighbours. The ports are labelled on Metal2 at the left end of their tracks.
+
+Stage 1 (aquit_lo_stage_en) is drawn for this layout. Its NMOS strip has three gates a stack
+(VBN, EN, IN) with uncontacted nodes between them, and its EN pull-up is two 0.3 um fingers
+between VDD regions. A single finger would end on OUT, and Magic's extraction gives a dummy on
+OUT the ring node's whole Metal1 area as its source area (section After extraction). The cells
+whose schematic lists no dummies end each strip on a rail or put the dummy's gate on the net
+of its end region, so that LVS drops it.
+
+The block is 433.4 x 271.0 um. DRC is clean on the kit's deck and LVS matches with device sizes,
+for aquit_lo, aquit_lo_stage_en and aquit_lo_out (run lo-extracted-2026-12-22). The placement
+leaves the cells as they were drawn for the schematic, and the row takes a fifth of the
+block's height, so the ring cells' redraw (next step) has room.
+
+Ring node capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The wiring of each ring node, from signoff's Magic extraction of the block, and the devices on
+it (``benches/node_caps.py``, run node-caps-2026-12-22; in fF):
+
+.. list-table:: Ring node capacitance by part, Magic's wiring
+   :header-rows: 1
+
+   * - node
+     - devices (ngspice)
+     - VSS and substrate
+     - VDD
+     - VBP
+     - VBN
+     - EN
+     - other ring nodes
+     - rest
+     - wiring, Magic
+     - wiring, Metal2 pairs at the hand value
+   * - N1
+     - 10.03
+     - 6.98
+     - 6.20
+     - 1.40
+     - 1.34
+     - 1.89
+     - 5.14
+     - 1.20
+     - 24.14
+     - 21.19
+   * - N2
+     - 6.13
+     - 7.34
+     - 4.61
+     - 3.64
+     - 1.34
+     - 0.03
+     - 3.46
+     - 1.12
+     - 21.55
+     - 19.55
+   * - N3
+     - 6.13
+     - 6.01
+     - 4.30
+     - 1.29
+     - 0.14
+     - 4.85
+     - 6.67
+     - 0.03
+     - 23.29
+     - 21.11
+   * - A1
+     - 8.10
+     - 10.09
+     - 3.57
+     - 0.07
+     - 0.06
+     - 0.03
+     - 2.57
+     - 6.20
+     - 22.59
+     - 21.22
+
+The devices are measured by ngspice on the node's extracted devices alone (mos_tt, 27 C, mean
+over 0 to 1.2 V). N1's and A1's include 3.6 and 3.3 fF on a dummy that Magic gave the node's
+Metal1 area; N1's dummy is gone since the enable stage's pull-up was redrawn, and A1's is I1's
+own. The last column scales each um of Metal2 at 0.21 um from Magic's 227.67 aF/um to the
+hand value of 140.67 aF/um of the coupled-line structure below. It is an estimate; Metal3 at
+0.21 um keeps Magic's figure. So each node carries 21.5 to 24 fF of wiring by Magic, against
+the 14 fF of the leaf cells alone in the plan's run, and 6 to 10 fF of devices.
+
+About half of the wiring is Metal2 and Metal3 at minimum space inside the row's cells, none of
+it in the channel:
+
+- N1 and N3: stage 1's own Metal3 tracks lie side by side, EN beside N3 beside N1, 10.2 um at
+  0.21 um (2.1 fF a pair by Magic), the stage's input beside its output. Its N1 and N3 rails
+  run beside its EN rail (1.2 fF each).
+- N2: its channel track runs 37 um beside VBP's with one free track between (2.0 fF), and
+  stage 2's N2 rails lie beside VSS and VDD rails at 0.21 um.
+- A1: the output chain's Metal3 track of A1 runs 20.3 um between its VSS track and its node A
+  track (4.2 fF each).
+- every node: about 3 fF over the PMOS rings' n-well, counted by Magic to VDD.
+
+Coupled-line structure
+~~~~~~~~~~~~~~~~~~~~~~
+
+Two Metal2 lines, 10 um long, 0.20 um wide and 0.21 um apart over field, hold the extractors
+against the kit's layer stack (``aquit/structures.py``, run coupled-m2-2026-12-22):
+
+.. list-table:: Coupling of two Metal2 lines at 0.21 um
+   :header-rows: 1
+
+   * - source
+     - coupling (aF/um)
+     - each line to substrate (aF/um)
+   * - hand value from the typical layer stack (sidewall plate and coplanar fringe)
+     - 140.67
+     - 41.86
+   * - our own 2D field solve (``benches/coupled_field.py``)
+     - 132.76
+     - 41.73
+   * - Magic, as signoff extracts
+     - 227.67
+     - 41.51
+
+Magic's coupling follows the kit's Metal2 sidewall rule and reads 1.62 times the hand value
+and 1.71 times the field solve at 0.21 um, 1.21 times at 0.6 um and 1.06 times at 1 um. So a
+wiring figure in these notes is Magic's unless it says otherwise, and a wiring target names
+its extractor. ``tests/test_structures.py`` holds the hand value, and Magic's figure from a
+fresh extraction, against ``tests/cases/coupled_m2.json``.
 
 CPU budget
 ----------

@@ -20,15 +20,17 @@ Magic extracts it as that device with the drawn sizes.
 Finger array and guard rings
 ----------------------------
 
-``aquit.primitives.finger_array`` adds a dummy finger at each end, with its gate on the
-rail and its outer region tied to the net beside it, then routes the gates up to Metal2
-rails above the strip and the regions down to Metal2 rails below it. Patterns such as ABBA
+``aquit.primitives.finger_array`` adds a dummy finger at each end, with its outer region tied
+to the net beside it and its gate on the rail, or on that same net where the strip ends on a
+signal. Such a dummy has all three terminals on one net, and LVS drops it, so a schematic
+that lists no dummies still matches. The array then routes the gates up to Metal2 rails
+above the strip and the regions down to Metal2 rails below it. Patterns such as ABBA
 come from ``interdigitate``, and ``starved_stack`` gives the oscillator's series stacks with
 the starving source beside the rail or beside the output.
 
 A guard ring (``guard_ring``) is a closed frame of tie diffusion, contacts and Metal1 whose
 inner edge is the box it encloses: p+ in pSD tied to VSS around NMOS, or n+ inside an NWell
-tied to VDD around PMOS. ``aquit.cells.Block`` stacks arrays inside rings, joins each rail
+tied to VDD around PMOS. ``aquit.block.Block`` stacks arrays inside rings, joins each rail
 of the ring's net to both arms with Via1, and joins rails of one net in different places on
 a Metal3 track at the right-hand edge. Rows inside a large ring get tie bars from arm to arm
 every few rows, so that no diffusion is more than 20 um from a tie (LU.a, LU.b).
@@ -52,6 +54,8 @@ Test cells:
      - the 8-bit binary-weighted mirror below
    * - aquit_pair
      - NMOS matched pair, ABBAABBA, 5/1 um fingers, four a device
+   * - aquit_rppd
+     - one 0.5 x 5 um rppd resistor in a p+ ring
 
 Binary-weighted mirror array
 ----------------------------
@@ -105,3 +109,55 @@ Its bench runs the pair as a differential stage with a 20 uA ideal tail and 40 k
 and a high-gain source nulls the drain difference, so V(G1) - V(G2) is the input offset. In
 the run primitives-2026-12-21 the offset sigma over 30 samples is 1.25 mV, against the
 stretch row's 2.0 mV.
+
+Poly resistor
+-------------
+
+``aquit.resistors.rppd`` draws one straight rppd along x. It is a GatPoly strip w wide with
+a contact head at each end, and its body is the poly under SalBlock. SalBlock reaches Sal.c
+past the poly on both sides, and pSD and EXTBlock are one box 0.2 um beyond the poly all
+round, which covers Rppd.b, Rppd.d and the SalBlock. PolyRes (128/0) marks the body for the
+kit's KLayout LVS and must end exactly at the SalBlock, because Magic cuts PolyRes out of
+the poly and any PolyRes beyond the SalBlock opens the resistor.
+
+The head is set by Rppd.c, which is both a minimum and a maximum, so the contacts sit
+exactly 0.2 um from the SalBlock edge, with Cnt.d of poly beyond them (a head of 0.43 um).
+A Metal1 pad and a Metal2 pad of 0.5 um along the body and w across it are centred on the
+contacts and joined by Via1 above them, so that a 0.29 um Metal3 drop with its Via2 can
+land anywhere on the Metal2 pad. The function returns the body box, the Metal1 heads and
+the Metal2 pads by net, and a keep box that a p+ ring may enclose at EXTB.c and pSD.b.
+
+Magic extracts the poly under SalBlock, pSD and EXTBlock as the rppd, so l is the SalBlock
+length and w the poly width. The kit's model reads l the same way and counts the heads in
+its end resistance (35 Ohm um for each end), so a resistor is drawn with the l and w of its
+schematic. The test cell aquit_rppd is a 0.5 x 5 um rppd whose bulk terminal is VSS, the
+substrate that its p+ ring ties.
+
+In the signoff run of the rppd test cell, 2026-12-22, ``signoff run --only drc,lvs,pex``
+checked aquit_rppd and a copy with l = 70.8 um (RB of the oscillator, built for the run
+only) from a temporary configuration. Both pass DRC, including the kit's Rppd, Sal and EXTB
+rules, and LVS, and pex writes their netlists. The resistance was taken from the extracted
+netlists in ngspice at 10 mV and 27 C with the kit's resistor corners.
+
+.. list-table:: rppd in the signoff run of the rppd test cell, 2026-12-22
+   :header-rows: 1
+
+   * - drawn w x l (um)
+     - extracted
+     - R at res_typ, wcs, bcs (kOhm)
+     - wiring (fF)
+     - area (um2)
+   * - 0.5 x 5
+     - w=0.5u l=5u
+     - 2.679, 2.933, 2.425
+     - 1.38
+     - 17.0
+   * - 0.5 x 70.8
+     - w=0.5u l=70.8u
+     - 36.09, 39.69, 32.50
+     - 11.87
+     - 164.4
+
+Magic writes the body as a node of its own, and the extracted netlist holds its
+capacitance to VSS (11.3 fF for the long resistor) on that node, tied to ground through
+1e15 Ohm. The simulated resistor therefore carries only the model's own body capacitance.

@@ -4,7 +4,7 @@ import pathlib
 import klayout.db as db
 import pytest
 
-from aquit import build, cells
+from aquit import build, cells, library
 from aquit.summary import summary
 from aquit.tech import UnknownKit
 
@@ -45,15 +45,15 @@ def test_stage_order_moves_the_starving_gate(order, outer, inner):
     assert vias_on(inner) == 1
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", sorted(library.CELLS))
 def test_summary_matches_case(name):
     expected = json.loads((CASES / f"{name}.summary.json").read_text())
-    assert summary(cells.CELLS[name]("ihp-sg13g2")) == expected
+    assert summary(library.CELLS[name]("ihp-sg13g2")) == expected
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", sorted(library.CELLS))
 def test_ports_labelled_on_metal(name):
-    canvas = cells.CELLS[name]("ihp-sg13g2")
+    canvas = library.CELLS[name]("ihp-sg13g2")
     texts = {}
     for layer in ("Metal1.pin", "Metal2.pin"):
         index = canvas.layout.layer(*canvas.tech.layer(layer))
@@ -66,10 +66,10 @@ def test_ports_labelled_on_metal(name):
         assert metal.interacting(db.Region(db.Box(position, position).enlarged(1, 1))).count()
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", sorted(library.CELLS))
 def test_wrong_kit_fails(name):
     with pytest.raises(UnknownKit):
-        cells.CELLS[name]("nokit")
+        library.CELLS[name]("nokit")
 
 
 def test_build_writes_gds(tmp_path):

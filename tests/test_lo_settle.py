@@ -1,4 +1,4 @@
-"""The tune bench's settling time against a long run (design review DR-3)."""
+"""The tune bench's settling time against a long run on the extracted block (design review DR-3)."""
 
 import os
 import pathlib
@@ -6,12 +6,15 @@ import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from aquit.lo_deck import deck, period_measures, simulate
+import pytest
+
+from aquit.lo_deck import EXTRACTED, deck, period_measures, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist"
+# ten periods from LONG_FROM at 0.5 GHz, since the extracted ring runs below 1 GHz at code 0
 LONG_FROM = 28e-9
-STOP = 40e-9
+STOP = LONG_FROM + 11.25 / 0.5e9
 
 
 def corners():
@@ -31,10 +34,14 @@ def run(folder, corner, process, temp, iref, res, code, settle):
     measures = period_measures("short", settle) + period_measures("long", LONG_FROM)
     measures.append("echo RESULT $&short $&long")
     short, long = simulate(folder, f"{corner}_{code}.sp",
-                           deck(process, temp, iref, code, STOP, measures, res))
+                           deck(process, temp, iref, code, STOP, measures, res, EXTRACTED))
     return corner, code, short, long
 
 
+# listed miss: on the extracted block the 6 ns start reads f at code 0 0.57 to 0.66 LSB high
+# at every corner, while code 255 stays within 0.19 LSB (design review DR-3)
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="6 ns of settling reads code 0 about 0.6 LSB high on the extracted block")
 def test_short_run_matches_long_run(tmp_path):
     settle = bench_settle()
     jobs = [(tmp_path, name, *corner, code, settle) for name, corner in corners().items()

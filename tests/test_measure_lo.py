@@ -244,9 +244,9 @@ def test_code_lists():
     assert measure.carry_codes() == [1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
     codes = measure.short_form_codes()
     assert codes == sorted(set(codes))
-    assert set(range(17)) <= set(codes) and set(range(240, 256)) <= set(codes)
+    assert set(range(9)) <= set(codes) and set(range(248, 256)) <= set(codes)
     assert set(measure.carry_codes()) <= set(codes)
-    assert len(codes) == 17 + 6 + 16
+    assert len(codes) == 9 + 8 + 8
     assert measure.carry_codes(4) == [1, 2, 3, 4, 7, 8]
     assert measure.short_form_codes(4) == list(range(16))
 
@@ -281,10 +281,10 @@ def test_tune_post_ngspice_short_form(tmp_path, monkeypatch):
     done, figures = run("tune_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures == pytest.approx({"f_code0_ghz": 2.2, "f_code255_ghz": 2.611, "min_step_mhz": 1.6,
-                                     "max_step_mhz": 4.6, "codes": 39, "duty_lo_min_pct": 50, "duty_lo_max_pct": 50,
+                                     "max_step_mhz": 4.6, "codes": 25, "duty_lo_min_pct": 50, "duty_lo_max_pct": 50,
                                      "duty_lob_min_pct": 50, "duty_lob_max_pct": 50, "skew_max_ps": 0}, abs=1e-5)
     assert "largest at code 128" in done.stderr
-    assert "short form: 39 of 256 codes" in done.stderr
+    assert "short form: 25 of 256 codes" in done.stderr
 
 
 @pytest.mark.parametrize("bench,codes", [("tb_tune_short", measure.short_form_codes()),

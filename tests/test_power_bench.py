@@ -275,7 +275,8 @@ def test_resistor_draws_its_current(tmp_path):
                                                (2.3697e9, 0, False), (2.3703e9, 0, True)])
 def test_target_out_of_reach_fails(monkeypatch, tmp_path, start, code, fails):
     # 1.4 MHz a code: code 255 lands 9.7 or 10.3 MHz below 2.36 GHz, code 0 as far above
-    monkeypatch.setattr(power, "lo_frequency", lambda *args: start + 1.4e6 * args[3])
+    monkeypatch.setattr(power, "lo_frequency", lambda *args, **kwargs: start + 1.4e6 * args[3])
+    monkeypatch.setattr(power.drift, "probe", lambda *args: start + 1.4e6 * 128)
     if fails:
         with pytest.raises(MeasureError, match=f"out of reach: code {code} "):
             power.trim(tmp_path, "header", "netlist", 1.2, 10e-6)

@@ -118,13 +118,38 @@ compose codes values 1 2 3 4 7 8 15 16 31 32 63 64 127 128
 * within 0.12 LSB of a 40 ns run at every corner; from 5 ns the first bias read one LSB high.
 let settle = 6n
 
-* Fixed 10 ps step. Its error in f is smooth over the codes and cancels in the steps,
-* whereas an adaptive step adds up to 1 MHz of noise from code to code.
-let step = 10p
+* One fixed step for every code of the run, a 50th of the first code's period at 85 % of its
+* frequency and never below 10 ps. Its error in f is smooth over the codes and cancels in the
+* steps, whereas a step that changes from code to code, or ngspice's own step control, adds up
+* to 1 MHz of noise. A probe run at the first code sizes it.
+let fine = 10p
 
-* first stop allows 13 periods at 1.5 GHz, then 13 at 85 % of the previous code's frequency
-let stop = settle + 13 / 1.5e9
+* the probe allows 13 periods at 0.5 GHz, since the extracted ring runs far below the
+* schematic; every code then allows 13 at 85 % of the previous code's frequency
+let stop = settle + 13 / 0.5e9
 let freq = codes * 0
+let code = codes[0]
+foreach bit 0 1 2 3 4 5 6 7
+  let level = supply * (floor(code / 2^$bit) % 2)
+  alter vcode$bit dc = $&level
+end
+let stop = 20p * ceil(stop / 20p)
+tran 2p $&stop 0 20p
+let t_first = 0
+let t_last = 0
+meas tran t_first when v(xdut.a1)=$&half rise=1 td=$&settle
+meas tran t_last when v(xdut.a1)=$&half rise=11 td=$&settle
+if t_last <= t_first
+  echo error: no oscillation in the probe run at code $&code
+  quit 1
+end
+let freq[0] = 10 / (t_last - t_first)
+destroy all
+let step = 1 / (50 * 0.85 * freq[0])
+if step < fine
+  let step = fine
+end
+let stop = settle + 13 / (0.85 * freq[0])
 let index = 0
 while index < length(codes)
   let code = codes[index]

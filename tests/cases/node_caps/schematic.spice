@@ -1,0 +1,3 @@
+* made-up schematic of the tiny layout
+.subckt aquit_lo A VSS
+.ends

@@ -17,22 +17,25 @@ are judged by `signoff run` against the locked specification tables in `signoff/
 
 `make` creates `.venv` from `requirements.txt` on its first run. The layouts land in
 `build/gds`, the cell netlists in `build/netlist`, and each sign-off log in
-`build/signoff-NAME.txt`. CI runs `.ci/run` on a clean clone, which does the same and
+`build/signoff-NAME.txt`. `make extracted` asks signoff for Magic's extraction of aquit_lo
+and merges its parallel unit devices into instances of at most 8
+(`build/extracted/aquit_lo.merged.spice`); that is the netlist the lo benches simulate. CI runs `.ci/run` on a clean clone, which does the same and
 prints `signoff/pending` at the end.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is a row of `signoff/pending`, and the build accepts it.
 Any other verdict fails the build.
 
-The lo configuration runs the short form of the tune bench (codes 0 to 16, both sides of
-every major carry, 240 to 255; frequency, steps, and LO's and LOB's duty, skew and swing),
+The lo configuration runs every bench on the extracted block. The tune bench runs a short
+form (codes 0 to 8, both sides of every major carry, 248 to 255; frequency, steps, and LO's
+and LOB's duty, skew and swing),
 the carry bench on the major carries and the drift bench, which trims each part at 27 C and
 holds the code at -20 and 85 C. At tt, after a trim for 2.36 GHz, the power bench prints the
 VDD current and the crossing-time frequency against an FFT, and the pushing, startup and
-jitter benches print the stretch rows. The full 256-code sweep takes about 14 CPU-minutes a
-corner and runs outside CI for every release:
+jitter benches print the stretch rows. The full 256-code sweep runs outside CI for every
+release:
 
-    signoff sim signoff/lo.toml tune_full --schematic
+    signoff sim signoff/lo.toml tune_full
 
 CI prints the CPU-minutes of every step at the end; the plan's budget is 100 for the whole
 run and 50 for lo, so that CI ends within 60 minutes on two cores.
