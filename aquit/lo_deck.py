@@ -1,10 +1,12 @@
-"""Plain ngspice decks around the aquit_lo schematic, and the runner that reads their RESULT line."""
+"""Plain ngspice decks around aquit_lo, its schematic or its merged extraction, and the runner that
+reads their RESULT line."""
 
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "aquit_lo.spice"
@@ -12,7 +14,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "aquit_lo.merged.spice"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def deck(process, temp, iref, code, stop, measures, res="typ", netlist=NETLIST):
+def deck(process, temp, iref, code, stop, measures, res="typ", netlist=NETLIST, step="10p"):
     """EN rises at t = 0 from the operating point; measures are control lines that echo
     'RESULT <values>'."""
     netlist = pathlib.Path(netlist)
@@ -24,7 +26,7 @@ def deck(process, temp, iref, code, stop, measures, res="typ", netlist=NETLIST):
              "Clo LO 0 30f", "Clob LOB 0 30f"]
     lines += [f"Vcode{bit} CODE{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(8)]
     lines += ["xdut VDD 0 IREF EN " + " ".join(f"CODE{bit}" for bit in range(8)) + " LO LOB aquit_lo",
-              ".control", "set num_threads=1", f"tran 2p {stop} 0 10p", *measures, ".endc", ".end"]
+              ".control", "set num_threads=1", f"tran 2p {stop} 0 {step}", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -44,7 +46,10 @@ def simulate(folder, name, text, timeout=900):
     name with .out in place of its suffix."""
     folder = pathlib.Path(folder)
     if not (folder / ".spiceinit").exists():
-        shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+        # runs that share a folder must never read a half-written copy
+        part = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", part)
+        os.replace(part, folder / ".spiceinit")
     (folder / name).write_text(text)
     log = folder / f"{pathlib.Path(name).stem}.out"
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -77,9 +77,9 @@ Order of work).
        matches a long run within 0.2 LSB.
      - Met at schematic level with 6 ns of settling; 5 ns read about one LSB high at ss_hot
        with the first bias. Missed on the extracted block: ``tests/test_lo_settle.py``, now on
-       the merged extraction, finds code 0 read 0.57 to 0.66 LSB high at every corner after
-       6 ns, while code 255 stays within 0.19 LSB; the test stays in as a strict xfail, a
-       listed miss.
+       the merged extraction, finds code 0 read 0.57 to 0.66 LSB (0.8 to 1.4 MHz) high at
+       every corner after 6 ns, and code 255 up to 0.24 LSB at fs; the test stays in as a
+       strict xfail, a listed miss. How much of the error cancels in a step was not run.
    * - DR-4
      - high
      - One code needs 13 ns of simulated time, which costs 3 to 4.5 s for the bare ring

@@ -12,9 +12,11 @@ from aquit.lo_deck import EXTRACTED, deck, period_measures, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist"
-# ten periods from LONG_FROM at 0.5 GHz, since the extracted ring runs below 1 GHz at code 0
+# ten periods from LONG_FROM at 0.5 GHz, since the extracted ring runs below 1 GHz at code 0;
+# 20 ps is finer than the step that the tune bench takes there
 LONG_FROM = 28e-9
 STOP = LONG_FROM + 11.25 / 0.5e9
+STEP = "20p"
 
 
 def corners():
@@ -33,13 +35,15 @@ def bench_settle():
 def run(folder, corner, process, temp, iref, res, code, settle):
     measures = period_measures("short", settle) + period_measures("long", LONG_FROM)
     measures.append("echo RESULT $&short $&long")
+    folder = folder / f"{corner}_{code}"
+    folder.mkdir()
     short, long = simulate(folder, f"{corner}_{code}.sp",
-                           deck(process, temp, iref, code, STOP, measures, res, EXTRACTED))
+                           deck(process, temp, iref, code, STOP, measures, res, EXTRACTED, STEP))
     return corner, code, short, long
 
 
 # listed miss: on the extracted block the 6 ns start reads f at code 0 0.57 to 0.66 LSB high
-# at every corner, while code 255 stays within 0.19 LSB (design review DR-3)
+# at every corner, and at code 255 up to 0.24 LSB (fs) (design review DR-3)
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="6 ns of settling reads code 0 about 0.6 LSB high on the extracted block")
 def test_short_run_matches_long_run(tmp_path):
