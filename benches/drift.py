@@ -23,7 +23,7 @@ STEP = 10e-12
 
 
 PROBE_CODE = 128
-PROBE_STEP = 20e-12
+PROBE_STEP = 40e-12
 
 
 def window(guess=None):

@@ -369,6 +369,8 @@ def main(argv=None):
         vdd = float(drift.environment("SIGNOFF_VDD"))
         iref = float(drift.environment("SIGNOFF_IREF"))
         netlist = netlist_path()
+        # the stages are found in the netlist before the trim is paid for
+        ring(netlist)
 
         start = cpu_seconds()
         code, f = trim(folder, header, netlist, vdd, iref)

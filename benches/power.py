@@ -20,6 +20,7 @@ TRIM_PERIODS = 10
 
 # the largest step of the specification (row step); the nearest code lies within half of it
 REACH = 10e6
+TOP = 255
 
 # a ring settled for 6 ns repeats its period to 0.1 %, so a longer period is an edge that missed VDD/2
 SPREAD = 0.01
@@ -96,7 +97,11 @@ def lo_frequency(folder, header, netlist, code, vdd, iref, nominal=None, guess=N
 
 def trim(folder, header, netlist, vdd, iref):
     """(code, f) picked for TARGET by successive approximation, measured at v(lo); a code at the
-    end of the range that leaves f further than REACH from TARGET is refused."""
+    end of the range that leaves f further than REACH from TARGET is refused. The top code is
+    run first, so that a ring too slow for TARGET is refused after one run, not nine."""
+    top = lo_frequency(folder, header, netlist, TOP, vdd, iref)
+    if top < TARGET - REACH:
+        raise MeasureError(f"{TARGET / 1e9:g} GHz is out of reach: code {TOP} gives {top / 1e9:.4f} GHz")
     code, f = drift.trim(folder, header, netlist, vdd, iref,
                          lambda code, guess: lo_frequency(folder, header, netlist, code, vdd, iref, guess=guess))
     if abs(f - TARGET) > REACH:

@@ -650,6 +650,82 @@ it in the channel:
   track (4.2 fF each).
 - every node: about 3 fF over the PMOS rings' n-well, counted by Magic to VDD.
 
+After extraction
+~~~~~~~~~~~~~~~~
+
+Every lo row runs on the extracted block. signoff asks Magic for the block's extraction
+(``make extracted``), and ``aquit/merge.py`` merges parallel unit devices of one kind, nets
+and size into instances of at most 8, as the schematic groups the DAC taps, and drops
+devices whose four terminals share one net. The wiring capacitors stay as Magic wrote them,
+and ``aquit/netlist_check.py`` refuses a netlist that holds wiring beside a device with the
+kit's pre-layout allowance (design review R6-1). The merged netlist has 226 instances for
+Magic's 857 devices.
+
+.. list-table:: Short-form tune bench on the extracted block (run lo-extracted-2026-12-22)
+   :header-rows: 1
+
+   * - corner
+     - f at code 0 / 255 (GHz)
+     - smallest / largest step (MHz)
+     - LO duty (%)
+     - LOB duty (%)
+     - skew (ps)
+   * - tt
+     - 0.616 / 1.062
+     - 0.73 / 3.03
+     - 44.52 to 47.55
+     - 50.27 to 54.08
+     - 42.6
+   * - ss_hot
+     - 0.562 / 0.876
+     - 0.48 / 2.58
+     - 46.71 to 49.54
+     - 47.51 to 50.07
+     - 62.5
+   * - ff_cold
+     - 0.668 / 1.260
+     - 1.17 / 3.39
+     - 41.53 to 45.80
+     - 51.68 to 57.21
+     - 32.6
+   * - sf
+     - 0.678 / 1.102
+     - 0.68 / 3.18
+     - 45.40 to 47.84
+     - 48.46 to 52.29
+     - 51.9
+   * - fs
+     - 0.561 / 1.020
+     - 0.84 / 2.89
+     - 43.92 to 47.57
+     - 51.11 to 55.23
+     - 37.7
+
+The ring runs at about a third of the schematic's frequency: f at code 255 at ss_hot is
+0.876 GHz against the 2.55 GHz row (2.615 GHz on the schematic), with each node carrying
+about 30 fF against the schematic's 11 fF of devices. The range is still monotonic and its
+largest step is 3.39 MHz, since the steps shrink with the frequency. No code reaches
+2.358 GHz, so the drift bench holds code 255 at every corner (LO from 0.878 GHz at ss_hot,
+85 C, to 1.265 GHz at ff_cold, -20 C) and every ff_cold sample does the same (1.190 to
+1.300 GHz). The power bench refuses its trim, code 255 giving 1.065 GHz at tt, so the supply
+current, the crossing check and the pushing and startup rows have no figure. The jitter bench
+finds the ring's stages by the schematic's hierarchy and cannot read the flat extraction, a
+listed miss of that bench. The carry rows hold: at tt 1.73 MHz, under mismatch 0.87 to
+3.54 MHz. LO's duty sinks to 41.5 % and LOB's rises to 57.2 % at ff_cold code 0, and the skew
+reaches 62.5 ps at ss_hot code 255, because the chain's edges grow with its own wiring
+while the period grows with the ring's.
+
+Magic's extraction gives a device whose drain and source are one net that net's whole
+Metal1 area and perimeter as its source area. ``make extracted`` lists such devices. On the
+ring nodes only I1's dummy on A1 remains (2.7 um2, about 3.3 fF in ngspice), since the enable
+stage's pull-up was redrawn; the bias lines carry large ones (VG 186 um2, the NMOS master
+line 48 um2), which slow the bias's recovery and not the ring. The merged netlist keeps them
+as Magic wrote them.
+
+The tune bench's 6 ns start reads f at code 0 0.57 to 0.66 LSB high against a run from
+28 ns on, at every corner, and code 255 up to 0.24 LSB (fs), where the schematic was within
+0.12 LSB; ``tests/test_lo_settle.py`` keeps this as a listed miss (design review DR-3).
+
 Coupled-line structure
 ~~~~~~~~~~~~~~~~~~~~~~
 

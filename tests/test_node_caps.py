@@ -14,8 +14,6 @@ import node_caps  # noqa: E402
 from node_caps import NodeCapsError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "node_caps"
-BUILT = ROOT / "build" / "nodecaps" / "input"
-needs_kit = pytest.mark.skipif(not node_caps.EXTRACT_TECH.exists(), reason="no Magic tech file of the kit")
 
 # the tiny layout in nm: net A with a transistor below its Metal2 line, B beside A at 0.21 um,
 # C at 0.5 um for 4 um, E at 0.8 um behind B
@@ -94,7 +92,6 @@ def test_parallel_runs(connectivity):
     assert node_caps.parallel_runs(metal2["A"], metal2["VSS"]) == []
 
 
-@needs_kit
 def test_substrate_of_a_lone_line(tmp_path):
     path = write_layout(tmp_path / "line.gds", {"A": {"Metal2": [(0, 0, 10000, 200)]},
                                                  "W": {"NWell": [(5000, -1000, 12000, 1000)]}})
@@ -107,7 +104,6 @@ def test_substrate_of_a_lone_line(tmp_path):
     assert found["n-well"] == pytest.approx((1.0, 10.2, 1.0 * area + 10.2 * perimeter))
 
 
-@needs_kit
 def test_tiny_case(folder):
     [result], _ = node_caps.analyse(folder, nodes=("A",))
 
@@ -138,7 +134,6 @@ def test_tiny_case(folder):
     assert result.drawn_junction == pytest.approx(junction, rel=1e-3)
 
 
-@needs_kit
 def test_neighbours_in_either_order(folder):
     lines = (folder / "extracted.spice").read_text().splitlines()
     wiring = [line for line in lines if line.startswith("Cw")]
@@ -165,13 +160,11 @@ def test_split_sums_to_node():
         node_caps.neighbour_split("Z", extracted.wiring)
 
 
-@needs_kit
 def test_missing_net(folder):
     with pytest.raises(NodeCapsError, match="no channel track for Z"):
         node_caps.analyse(folder, nodes=("Z",))
 
 
-@needs_kit
 @pytest.mark.parametrize("name", ["extracted.spice", "flat.ext", "flat.spice", "aquit_lo.gds", "tracks.json"])
 def test_missing_input(folder, name):
     (folder / name).unlink()
@@ -179,7 +172,6 @@ def test_missing_input(folder, name):
         node_caps.analyse(folder, nodes=("A",))
 
 
-@needs_kit
 @pytest.mark.parametrize("name, old, new", [
     ("extracted.spice", "Cw2 a c 3e-16", "Cw2 a c 3e-1x6"),
     ("extracted.spice", "Cw2 a c 3e-16", "Cw2 a c"),
@@ -224,14 +216,14 @@ def test_deck_probes_every_device():
     assert levels == {"vdd": 1.2, "vss": 0.0, "en": 1.2, "d": 0.0}
 
 
-@pytest.mark.skipif(not (BUILT / "flat.ext").exists(), reason="run benches/node_caps.py --collect first")
-@needs_kit
-def test_ring_nodes_against_magic():
-    """On the collected block: each ring node's split adds up to Magic's record and cap lines."""
-    results, _ = node_caps.analyse(BUILT)
-    extracted = node_caps.read_extracted(BUILT / "extracted.spice")
-    ext = node_caps.read_ext(BUILT / "flat.ext", node_caps.tech_classes())
-    names = node_caps.ext_names(BUILT / "flat.spice", extracted)
+def test_ring_nodes_against_magic(tmp_path):
+    """On the block as make extracted leaves it: each ring node's split adds up to Magic's record
+    and cap lines."""
+    node_caps.collect(tmp_path)
+    results, _ = node_caps.analyse(tmp_path)
+    extracted = node_caps.read_extracted(tmp_path / "extracted.spice")
+    ext = node_caps.read_ext(tmp_path / "flat.ext", node_caps.tech_classes())
+    names = node_caps.ext_names(tmp_path / "flat.spice", extracted)
     for result in results:
         [own] = [name for name, net in names.items() if net == result.name.lower()]
         magic = ext.nodes[own].substrate + sum(value for pair, value in ext.caps.items() if own in pair)

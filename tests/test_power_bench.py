@@ -282,3 +282,17 @@ def test_target_out_of_reach_fails(monkeypatch, tmp_path, start, code, fails):
             power.trim(tmp_path, "header", "netlist", 1.2, 10e-6)
     else:
         assert power.trim(tmp_path, "header", "netlist", 1.2, 10e-6)[0] == code
+
+
+def test_slow_ring_is_refused_after_one_run(monkeypatch, tmp_path):
+    codes = []
+
+    def measure(*args, **kwargs):
+        codes.append(args[3])
+        return 1.0e9 + 1e6 * args[3]
+
+    monkeypatch.setattr(power, "lo_frequency", measure)
+    monkeypatch.setattr(power.drift, "probe", lambda *args: pytest.fail("the trim ran"))
+    with pytest.raises(MeasureError, match="out of reach: code 255 "):
+        power.trim(tmp_path, "header", "netlist", 1.2, 10e-6)
+    assert codes == [255]

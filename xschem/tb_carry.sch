@@ -124,7 +124,7 @@ let settle = 6n
 * to 1 MHz of noise. A probe run at the first code sizes it.
 let fine = 10p
 
-* the probe allows 13 periods at 0.5 GHz, since the extracted ring runs far below the
+* the probe, at a coarse step, allows 13 periods at 0.5 GHz, since the extracted ring runs below the
 * schematic; every code then allows 13 at 85 % of the previous code's frequency
 let stop = settle + 13 / 0.5e9
 let freq = codes * 0
@@ -133,8 +133,8 @@ foreach bit 0 1 2 3 4 5 6 7
   let level = supply * (floor(code / 2^$bit) % 2)
   alter vcode$bit dc = $&level
 end
-let stop = 20p * ceil(stop / 20p)
-tran 2p $&stop 0 20p
+let stop = 40p * ceil(stop / 40p)
+tran 2p $&stop 0 40p
 let t_first = 0
 let t_last = 0
 meas tran t_first when v(xdut.a1)=$&half rise=1 td=$&settle
