@@ -103,9 +103,10 @@ Order of work).
        into instances of at most 8 (226 instances, ``aquit/merge.py``), at the 10 ps step.
        The extracted ring runs near 1 GHz, so runs are longer; with each run's step sized
        from a probe a code costs about 5 CPU-seconds. A whole lo run took 272 CPU-minutes
-       with 10 ps steps, 102 with the tune and carry steps sized from the probe, and less in
-       CI with the drift runs sized too and the short form cut to 25 codes (see the
-       oscillator notes, section CPU budget). Open: lo stays above its 50 CPU-minutes.
+       with 10 ps steps, 102 with the tune and carry steps sized from the probe, and 55.8 in
+       CI with the drift runs sized too, the short form cut to 25 codes and the power bench
+       refusing a slow ring after one run; the whole CI run ended in 46.2 minutes on two
+       cores (run lo-extracted-2026-12-22). Open: lo stays 5.8 CPU-minutes above its 50.
    * - DR-5
      - medium
      - At 2.36 GHz the ring and masters of the stand-ins draw 119 to 138 uA, against

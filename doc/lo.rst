@@ -672,33 +672,33 @@ Magic's 857 devices.
      - skew (ps)
    * - tt
      - 0.616 / 1.062
-     - 0.73 / 3.03
+     - 0.74 / 3.09
      - 44.52 to 47.55
      - 50.27 to 54.08
      - 42.6
    * - ss_hot
      - 0.562 / 0.876
-     - 0.48 / 2.58
-     - 46.71 to 49.54
+     - 0.48 / 2.56
+     - 46.71 to 49.53
      - 47.51 to 50.07
      - 62.5
    * - ff_cold
      - 0.668 / 1.260
      - 1.17 / 3.39
-     - 41.53 to 45.80
+     - 41.53 to 45.79
      - 51.68 to 57.21
      - 32.6
    * - sf
      - 0.678 / 1.102
-     - 0.68 / 3.18
-     - 45.40 to 47.84
+     - 0.68 / 3.17
+     - 45.39 to 47.84
      - 48.46 to 52.29
      - 51.9
    * - fs
      - 0.561 / 1.020
-     - 0.84 / 2.89
-     - 43.92 to 47.57
-     - 51.11 to 55.23
+     - 0.85 / 2.89
+     - 43.91 to 47.57
+     - 51.11 to 55.24
      - 37.7
 
 The ring runs at about a third of the schematic's frequency: f at code 255 at ss_hot is
@@ -707,10 +707,10 @@ about 30 fF against the schematic's 11 fF of devices. The range is still monoton
 largest step is 3.39 MHz, since the steps shrink with the frequency. No code reaches
 2.358 GHz, so the drift bench holds code 255 at every corner (LO from 0.878 GHz at ss_hot,
 85 C, to 1.265 GHz at ff_cold, -20 C) and every ff_cold sample does the same (1.190 to
-1.300 GHz). The power bench refuses its trim, code 255 giving 1.065 GHz at tt, so the supply
+1.300 GHz). The power bench refuses its trim, code 255 giving 1.067 GHz at tt, so the supply
 current, the crossing check and the pushing and startup rows have no figure. The jitter bench
 finds the ring's stages by the schematic's hierarchy and cannot read the flat extraction, a
-listed miss of that bench. The carry rows hold: at tt 1.73 MHz, under mismatch 0.87 to
+listed miss of that bench. The carry rows hold: at tt 1.75 MHz, under mismatch 0.87 to
 3.54 MHz. LO's duty sinks to 41.5 % and LOB's rises to 57.2 % at ff_cold code 0, and the skew
 reaches 62.5 ps at ss_hot code 255, because the chain's edges grow with its own wiring
 while the period grows with the ring's.
@@ -775,10 +775,43 @@ whole run 67.8). The jitter run was cut from 100 to 50 periods for it (RMS known
 CPU-minutes each. The miss stands as a listed weakness; sharing one trim, or a cut of the
 carry bench, are the next steps, and the extracted netlist and the faults will cost more.
 
-The time step is capped at 10 ps rather than left to ngspice's error control. The cap's
-error in f is smooth over the codes and cancels in the steps, while a free step added up to
-1 MHz of noise from code to code. A 20 ps cap would halve the cost but reads f 10 MHz low
-at the tt trim code, too much for the drift rows.
+The time step is capped rather than left to ngspice's error control. The cap's error in f
+is smooth over the codes and cancels in the steps, while a free step added up to 1 MHz of
+noise from code to code. At 2.36 GHz a 20 ps cap reads f 10 MHz low against 10 ps, so the cap
+is held at a 50th of the period: 10 ps on the schematic, 20 to 40 ps on the extracted block.
+
+Since the block is laid out, every bench runs on Magic's extraction. One code of the tune deck
+costs 31 CPU-seconds on it as Magic writes it (857 devices) and 7.5 with the parallel units
+merged (226 instances), against 5.6 on the schematic, all at 10 ps; the extracted ring also
+runs near 1 GHz, so each run is two to three times longer than on the schematic. The first
+whole lo run on the extraction took 272 CPU-minutes with every step at 10 ps. Four changes
+brought it down:
+
+- the tune and carry runs take their step from a probe at their first code (above), 102
+  CPU-minutes on an idle machine;
+- the drift and power trims start from a probe at code 128 and size each run from the codes
+  already measured, at a step of a 50th of that period;
+- the tune short form keeps codes 0 to 8, both sides of every major carry and codes 248 to
+  255 (25 codes, 39 before). On the extraction the rows' extremes lay at codes 0, 2, 8, 15,
+  64, 127, 128 and 255, except the smallest step (at codes 244 to 255, the flat top) and
+  LOB's lowest duty at two corners (code 240); the short form reads those at its other codes,
+  so the smallest step at fs rose from 0.58 to 0.84 MHz. The full sweep (bench tune_full)
+  runs outside CI for every release;
+- the power bench runs code 255 first and refuses a ring that cannot reach 2.36 GHz after
+  that one run, and the jitter bench reads the ring before its trim.
+
+On a clean clone of commit be4d06b, pinned to two cores of this machine while other jobs ran on
+the rest, lo took 73.4 CPU-minutes (37.1 minutes) and pytest 12.9 (7.6 minutes). The
+primitives run was stopped when the whole run reached CI's 55 minutes, so the last two
+changes above were made. The carry bench (21 runs, 35 CPU-minutes on an idle machine) and the
+drift benches (15 parts, 19) are now most of lo; both hold rows under mismatch with ten
+samples each.
+
+With all four changes, CI on a clean clone of commit 1eae26d, pinned to two cores of this
+machine, ended green in 46.2 minutes and 88.6 CPU-minutes: pytest 13.3 (7.9 minutes), lo 55.8
+(28.1), primitives 18.8 (9.6) and the build 0.7 (run lo-extracted-2026-12-22). lo stays 5.8
+CPU-minutes above its 50, a listed miss; the ring sized for its wiring in the next step runs
+two to three times faster, which shortens every run by as much again.
 
 Stretch rows
 ------------
