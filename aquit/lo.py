@@ -238,7 +238,7 @@ def lo(kit="ihp-sg13g2"):
     for placed in everything:
         copy_into(top, placed)
 
-    centres = {}
+    bands = {}
     for net, (first, slots) in tracks.items():
         y1 = base + first * PITCH
         y2 = y1 + slots * PITCH - (PITCH - WIRE)
@@ -248,7 +248,7 @@ def lo(kit="ihp-sg13g2"):
         low, high = spans[net]
         top.box("Metal2", low - WIRE // 2, y1, high + WIRE // 2, y2)
         top.rails[net] = [(low - WIRE // 2, y1, high + WIRE // 2, y2)]
-        centres[net] = (y1, y2)
+        bands[net] = (y1, y2)
         if net in PORTS:
             top.port(net, "Metal2", low - WIRE // 2, y1, low - WIRE // 2 + 500, y2)
 
@@ -260,7 +260,7 @@ def lo(kit="ihp-sg13g2"):
             if x - WIRE // 2 < rx1 or x + WIRE // 2 > rx2:
                 top.box("Metal2", min(rx1, x - WIRE // 2), ry1, max(rx2, x + WIRE // 2), ry2)
             rail_y = (ry1 + ry2) // 2
-            y1, y2 = centres[net]
+            y1, y2 = bands[net]
             track_y = y1 + WIRE // 2 if placed.below else y2 - WIRE // 2
             low, high = sorted((rail_y, track_y))
             top.box("Metal3", x - WIRE // 2, low - WIRE // 2, x + WIRE // 2, high + WIRE // 2)

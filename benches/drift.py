@@ -20,8 +20,6 @@ STOP = 13.5e-9
 # extracted ring runs far below the schematic's
 LONG_STOP = SETTLE + 11.25 / 0.5e9
 STEP = 10e-12
-
-
 PROBE_CODE = 128
 PROBE_STEP = 40e-12
 
