@@ -9,6 +9,7 @@ from .block import Block
 from .draw import Canvas
 from .primitives import TIE, guard_ring, interdigitate, via
 from .resistors import rppd
+from .ring import ring_core
 from .tech import load
 
 WIRE = 290          # Metal2 track and Metal3 drop, Via2 plus its end-cap enclosure
@@ -86,13 +87,24 @@ class Placed:
         box = self.canvas.cell.bbox()
         return box.left + self.x, box.bottom + self.y, box.right + self.x, box.top + self.y
 
-    def metal3_left(self):
-        region = self.canvas.region("Metal3")
-        return None if region.is_empty() else region.bbox().left + self.x
+    def landing(self, cell_net):
+        """The rail that a drop lands on: the lowest in the row, the highest in the DAC."""
+        rails = self.canvas.rails.get(cell_net, [])
+        if not rails:
+            raise ValueError(f"{self.canvas.name}: no Metal2 rail for {cell_net}")
+        return max(rails, key=lambda r: r[1]) if self.below else min(rails, key=lambda r: r[1])
 
-    def rails(self, net):
-        return [(x1 + self.x, y1 + self.y, x2 + self.x, y2 + self.y)
-                for x1, y1, x2, y2 in self.canvas.rails.get(net, [])]
+    def metal3_left(self):
+        """Left edge of the cell's Metal3 that a drop could meet on its way to a rail."""
+        region = self.canvas.region("Metal3")
+        box = self.canvas.cell.bbox()
+        landings = [self.landing(cell_net) for cell_net in self.nets]
+        if self.below:
+            reach = db.Box(box.left, min(r[1] for r in landings), box.right, box.top)
+        else:
+            reach = db.Box(box.left, box.bottom, box.right, max(r[3] for r in landings))
+        region &= db.Region(reach)
+        return None if region.is_empty() else region.bbox().left + self.x
 
 
 class Router:
@@ -112,10 +124,8 @@ class Router:
         low = x1 + 400
         wanted = []
         for cell_net, net in placed.nets.items():
-            rails = placed.rails(cell_net)
-            if not rails:
-                raise ValueError(f"{placed.canvas.name}: no Metal2 rail for {cell_net}")
-            rail = max(rails, key=lambda r: r[1]) if placed.below else min(rails, key=lambda r: r[1])
+            x1, y1, x2, y2 = placed.landing(cell_net)
+            rail = (x1 + placed.x, y1 + placed.y, x2 + placed.x, y2 + placed.y)
             wanted.append((rail[2] - rail[0], cell_net, net, rail))
         # short rails first, since they have the fewest places to land
         for _, cell_net, net, rail in sorted(wanted):
@@ -173,7 +183,8 @@ def copy_into(top, placed):
         top.cell.shapes(target).insert(source.cell.shapes(index), trans)
 
 
-def lo(kit="ihp-sg13g2"):
+def lo(kit="ihp-sg13g2", ring=None):
+    """ring, where given, holds keyword arguments of ring_core for a resized ring."""
     tech = load(kit)
     top = Canvas(tech, "aquit_lo")
     supplies = {"VDD": "VDD", "VSS": "VSS"}
@@ -189,14 +200,9 @@ def lo(kit="ihp-sg13g2"):
     row.append(Placed(bias_resistor(kit), {"PLUS": "BX", "MINUS": "VSS", "VSS": "VSS"},
                       extend=False))
 
-    # ring: N3 and N1 short, with I1 beside N3; N2 closes the ring across the row
-    stage = {"VBP": "VBP", "VBN": "OUT", **supplies}
-    row += [Placed(cells.lo_inv(kit), {"IN": "N2", **supplies}),
-            Placed(cells.lo_stage(kit), {"IN": "N2", "OUT": "N3", **stage}),
-            Placed(cells.lo_inv(kit), {"IN": "N3", "OUT": "A1", **supplies}),
-            Placed(cells.lo_stage_en(kit), {"IN": "N3", "EN": "EN", "OUT": "N1", **stage}),
-            Placed(cells.lo_inv(kit), {"IN": "N1", **supplies}),
-            Placed(cells.lo_stage(kit), {"IN": "N1", "OUT": "N2", **stage}),
+    # the ring core holds X1 to X3, I1 and the dummy loads; its ring nodes stay inside it
+    row += [Placed(ring_core(kit, **(ring or {})), {"VBN": "OUT", "VBP": "VBP", "EN": "EN", "A1": "A1",
+                                    **supplies}, extend=False),
             Placed(cells.lo_out(kit), {"IN": "A1", "LO": "LO", "LOB": "LOB", **supplies})]
 
     # row cells left to right from the DAC's left edge

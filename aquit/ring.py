@@ -1,0 +1,414 @@
+"""The ring core of aquit_lo: X1 to X3, I1 and the dummy loads in one p+ and one n-well ring."""
+
+from dataclasses import dataclass, field
+
+from .draw import Canvas
+from .primitives import TIE, guard_ring, via
+from .tech import load
+
+WIRE = 290           # Metal2 and Metal3 with a via and its end enclosure
+PITCH = 500          # WIRE plus Mn.b
+GAP = 300            # between strips in one ring
+RING_GAP = 1800      # NWell to the p+ ring, as between the groups of a Block
+KEEP = 430           # Activ to a ring's inner edge, as in primitives._keep_box
+METAL_KEEP = 250     # Metal1 to a ring's inner edge
+HEAD = 300
+STRIP = 210
+
+# inner side, measured from the ring-node edge of a strip
+BAR = (360, 660)     # clear of the endcaps of the bias fingers by Gat.b
+LINE = (960, 1170)   # 300 beyond the bar, so the lines do not overlap it
+LANDING = 1065       # centre of a riser's via on a line
+CLEAR = 500          # ring-node Metal1 to the ring's Metal1
+OUT_TO_CONTACT = 755  # a stage's output stub to the contact of its own input bar
+
+
+@dataclass
+class Gate:
+    net: str
+    w: int           # nm
+    tie: str         # "bar" to its ring node, "level1" or "level2" beyond the far edge, "rail"
+
+
+@dataclass
+class Drawn:
+    """One strip as drawn: x of its fingers and regions, the contact column of each region."""
+    name: str
+    gates: list
+    regions: list
+    finger_x: list = field(default_factory=list)
+    region_x: list = field(default_factory=list)
+    columns: dict = field(default_factory=dict)     # region index -> x of its contact column
+    spans: dict = field(default_factory=dict)       # region index -> (u1, u2) of its Metal1
+
+    @property
+    def left(self):
+        return self.region_x[0][0]
+
+    @property
+    def right(self):
+        return self.region_x[-1][1]
+
+    def column(self, net, which=0):
+        found = [self.columns[index] for index, region in enumerate(self.regions) if region == net]
+        return found[which]
+
+    def fingers(self, net):
+        return [self.finger_x[index] for index, gate in enumerate(self.gates) if gate.net == net]
+
+
+class Row:
+    """Strips hanging from one edge: u = 0 on the ring-node edge, u > 0 into the devices."""
+
+    def __init__(self, canvas, device, edge, sign, far):
+        self.canvas, self.tech = canvas, canvas.tech
+        self.device, self.edge, self.sign = device, edge, sign
+        self.far = far                      # widest finger, nm
+        self.strips = {}
+        # beyond the far edge: supply rail, then the level 1 and level 2 gate heads
+        self.levels = {"rail": far - 190, "level1": far + 310, "level2": far + 810}
+
+    def y(self, u):
+        return self.edge + self.sign * u
+
+    def box(self, layer, x1, u1, x2, u2):
+        y1, y2 = sorted((self.y(u1), self.y(u2)))
+        self.canvas.box(layer, x1, y1, x2, y2)
+
+    def via(self, layer, x, u):
+        via(self.canvas, layer, x, self.y(u))
+
+    def strip(self, name, x0, gates, regions):
+        tech = self.tech
+        cnt, cnt_space = tech.nm("Cnt.a"), tech.nm("Cnt.b")
+        cnt_act, cnt_gate = tech.nm("Cnt.c"), tech.nm("Cnt.f")
+        length = tech.nm("Gat.a")
+        if len(regions) != len(gates) + 1 or regions[0] is None or regions[-1] is None:
+            raise ValueError(f"{name}: {len(gates)} gates need {len(gates) + 1} regions, "
+                             "contacted at both ends")
+        placed = Drawn(name, gates, regions)
+
+        # region widths, as mos_strip draws them
+        x = x0
+        for index, net in enumerate(regions):
+            beside = [gates[i].w for i in (index - 1, index) if 0 <= i < len(gates)]
+            if index in (0, len(regions) - 1):
+                width = cnt_act + cnt + cnt_gate
+            elif net is not None:
+                if len(set(beside)) > 1:
+                    raise ValueError(f"{name}: contacted region {index} between different widths")
+                width = 2 * cnt_gate + cnt
+            elif len(set(beside)) > 1:
+                width = tech.nm("Act.c") + tech.nm("Gat.d")
+            else:
+                width = tech.nm("Gat.b")
+            placed.region_x.append((x, x + width))
+            x += width
+            if index < len(gates):
+                placed.finger_x.append((x, x + length))
+                x += length
+
+        # active, stepped only in an uncontacted region
+        step = tech.nm("Gat.d")
+        for index, (x1, x2) in enumerate(placed.region_x):
+            left = gates[index - 1].w if index > 0 else None
+            right = gates[index].w if index < len(gates) else None
+            if left and right and left != right:
+                self.box("Activ", x1, 0, x2, min(left, right))
+                if left > right:
+                    self.box("Activ", x1, 0, x2 - step, left)
+                else:
+                    self.box("Activ", x1 + step, 0, x2, right)
+            else:
+                self.box("Activ", x1, 0, x2, left or right)
+        for (x1, x2), gate in zip(placed.finger_x, gates):
+            self.box("Activ", x1, 0, x2, gate.w)
+
+        # contacts and their Metal1 columns
+        for index, net in enumerate(regions):
+            if net is None:
+                continue
+            height = max(gates[i].w for i in (index - 1, index) if 0 <= i < len(gates))
+            rows = (height - 2 * cnt_act + cnt_space) // (cnt + cnt_space)
+            span = rows * cnt + (rows - 1) * cnt_space
+            start = tech.snap_down((height - span) // 2)
+            x1, x2 = placed.region_x[index]
+            if index == 0:
+                centre = x2 - cnt_gate - cnt // 2
+            elif index == len(regions) - 1:
+                centre = x1 + cnt_gate + cnt // 2
+            else:
+                centre = tech.snap_down((x1 + x2) // 2)
+            for row in range(rows):
+                u = start + row * (cnt + cnt_space)
+                self.box("Cont", centre - cnt // 2, u, centre + cnt // 2, u + cnt)
+            placed.columns[index] = centre
+            placed.spans[index] = (start - 50, start + span + 50)
+            self.box("Metal1", centre - STRIP // 2, start - 50, centre + STRIP // 2, start + span + 50)
+
+        # gate fingers with their endcaps, heads beyond the far edge
+        endcap = tech.nm("Gat.c")
+        for (x1, x2), gate in zip(placed.finger_x, gates):
+            self.box("GatPoly", x1, -endcap, x2, gate.w + endcap)
+            if gate.tie == "bar":
+                continue
+            centre = tech.snap_down((x1 + x2) // 2)
+            level = self.levels[gate.tie]
+            self.box("GatPoly", x1, gate.w, x2, level)
+            self.head(centre, level)
+
+        if self.device == "sg13_lv_pmos":
+            grow = tech.nm("pSD.i")
+            high = max(gate.w for gate in gates)
+            self.box("pSD", x0 - grow, -grow, x + grow, high + grow)
+        self.strips[name] = placed
+        return placed
+
+    def head(self, x, u):
+        """Poly head, contact and Metal1 pad with a Via1 onto the rail of its level."""
+        cnt = self.tech.nm("Cnt.a")
+        self.box("GatPoly", x - HEAD // 2, u - HEAD // 2, x + HEAD // 2, u + HEAD // 2)
+        self.box("Cont", x - cnt // 2, u - cnt // 2, x + cnt // 2, u + cnt // 2)
+        self.box("Metal1", x - HEAD // 2, u - HEAD // 2, x + HEAD // 2, u + HEAD // 2)
+        self.via("Via1", x, u)
+
+    def bar(self, fingers, contact):
+        """Poly bar on the inner side joining fingers, contacted at x = contact."""
+        cnt = self.tech.nm("Cnt.a")
+        x1 = min(min(f[0] for f in fingers), contact - HEAD // 2)
+        x2 = max(max(f[1] for f in fingers), contact + HEAD // 2)
+        self.box("GatPoly", x1, -BAR[1], x2, -BAR[0])
+        for fx1, fx2 in fingers:
+            self.box("GatPoly", fx1, -BAR[0], fx2, 0)
+        u = -(BAR[0] + BAR[1]) // 2
+        self.box("Cont", contact - cnt // 2, u - cnt // 2, contact + cnt // 2, u + cnt // 2)
+        # pad on the contact, up to the lines
+        self.box("Metal1", contact - HEAD // 2, -LINE[1], contact + HEAD // 2, -BAR[0])
+
+    def stub(self, placed, index):
+        """A region's Metal1 column on to the lines."""
+        x = placed.columns[index]
+        self.box("Metal1", x - STRIP // 2, -LINE[1], x + STRIP // 2, placed.spans[index][0])
+
+    def line(self, x1, x2):
+        self.box("Metal1", x1, -LINE[1], x2, -LINE[0])
+
+    def landing(self, x):
+        """Metal1 under a riser's Via1, with the end enclosure along x."""
+        self.box("Metal1", x - WIRE // 2, -LINE[1], x + WIRE // 2, -LINE[0])
+        self.via("Via1", x, -LANDING)
+
+    def outward(self, placed, index):
+        """A region's Metal1 column on to the supply rail beyond the far edge."""
+        x = placed.columns[index]
+        u = self.levels["rail"]
+        self.box("Metal1", x - STRIP // 2, placed.spans[index][1] - 10, x + STRIP // 2, u + 145)
+        self.via("Via1", x, u)
+
+    def join(self, placed, net, u1=190, u2=400):
+        """Both regions of a load's output joined on the inner side, with a Via1 over the right
+        one; returns its x and u."""
+        columns = []
+        for index, region in enumerate(placed.regions):
+            if region == net:
+                x = placed.columns[index]
+                columns.append(x)
+                self.box("Metal1", x - STRIP // 2, -u2, x + STRIP // 2, placed.spans[index][0])
+        right = max(columns)
+        self.box("Metal1", min(columns) - STRIP // 2, -u2, right + WIRE // 2, -u1)
+        self.via("Via1", right, -(u1 + u2) // 2)
+        return right, -(u1 + u2) // 2
+
+
+def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0.42, 0.93),
+              name="aquit_lo_ring"):
+    """wn and wp are (source, switch) of one stack a side; inv is I1's and each load's (NMOS, PMOS)."""
+    tech = load(kit)
+    canvas = Canvas(tech, name)
+    n_source, n_switch = (tech.to_nm(w) for w in wn)
+    p_source, p_switch = (tech.to_nm(w) for w in wp)
+    pull = tech.to_nm(w_pull / 2)
+    inv_n, inv_p = (tech.to_nm(w) for w in inv)
+
+    # rows: the NMOS ring-node edge at y = 0, the PMOS edge above the two rings and their gap
+    inner = LINE[1] + CLEAR
+    n_top = inner + TIE + tech.nm("pSD.c1")
+    nwell = n_top + RING_GAP
+    p_inner = nwell + tech.nm("NW.e") + TIE
+    p_edge = p_inner + inner
+    middle = (n_top + nwell) // 2
+    n_row = Row(canvas, "sg13_lv_nmos", 0, -1, n_source)
+    p_row = Row(canvas, "sg13_lv_pmos", p_edge, 1, p_source)
+
+    def stage(bias, source, switch, en=False):
+        gates = [Gate(bias, source, "level1"), Gate("IN", switch, "bar"),
+                 Gate("IN", switch, "bar"), Gate(bias, source, "level1")]
+        regions = ["RAIL", None, "OUT", None, "RAIL"]
+        if en:
+            gates[1:1] = [Gate("EN", switch, "level2")]
+            gates[-1:-1] = [Gate("EN", switch, "level2")]
+            regions = ["RAIL", None, None, "OUT", None, None, "RAIL"]
+        return gates, regions
+
+    def load_strip(width, dummy):
+        return [Gate("IN", width, "bar"), Gate(dummy, width, "rail")], ["RAIL", "OUT", "OUT"]
+
+    # PMOS row first: it holds the pull-up as well, so X1 is placed from its right edge
+    p_strips = {}
+    x = 0
+    for label, (gates, regions) in (("X3", stage("VBP", p_source, p_switch)),
+                                    ("XD2", load_strip(inv_p, "VDD")),
+                                    ("X2", stage("VBP", p_source, p_switch)),
+                                    ("XD1", load_strip(inv_p, "VDD")),
+                                    ("PULL", ([Gate("EN", pull, "level2")] * 2,
+                                              ["RAIL", "OUT", "RAIL"])),
+                                    ("X1", stage("VBP", p_source, p_switch))):
+        p_strips[label] = p_row.strip(label, x, gates, regions)
+        x = p_strips[label].right + GAP
+
+    n_strips = {}
+    for label, (gates, regions) in (("X3", stage("VBN", n_source, n_switch)),
+                                    ("XD2", load_strip(inv_n, "VSS")),
+                                    ("X2", stage("VBN", n_source, n_switch)),
+                                    ("XD1", load_strip(inv_n, "VSS"))):
+        start = p_strips[label].left
+        n_strips[label] = n_row.strip(label, start, gates, regions)
+    gates, regions = stage("VBN", n_source, n_switch, en=True)
+    probe = Row(Canvas(tech, "probe"), "sg13_lv_nmos", 0, -1, n_source).strip("X1", 0, gates, regions)
+    start = p_strips["X1"].right - probe.right
+    if start < n_strips["XD1"].right + GAP:
+        start = n_strips["XD1"].right + GAP
+    n_strips["X1"] = n_row.strip("X1", start, gates, regions)
+    start = max(n_strips["X1"].right, p_strips["X1"].right) + GAP
+    for row, strips, width, dummy in ((n_row, n_strips, inv_n, "VSS"), (p_row, p_strips, inv_p, "VDD")):
+        strips["XI1"] = row.strip("XI1", start, *load_strip(width, dummy))
+
+    rows = ((n_row, n_strips), (p_row, p_strips))
+
+    def out_x(label):
+        return [strips[label].column("OUT") for _, strips in rows]
+
+    # input bars: stage's two switches and the next load's gate, contacted right of the output
+    contacts = {}
+    for stage_label, load_label in (("X3", "XD2"), ("X2", "XD1"), ("X1", "XI1")):
+        contact = tech.snap_up(max(out_x(stage_label)) + OUT_TO_CONTACT)
+        contacts[stage_label] = contact
+        for row, strips in rows:
+            row.bar(strips[stage_label].fingers("IN") + strips[load_label].fingers("IN"), contact)
+
+    # outputs: stubs on to the lines, N1 and N2 lines to the next stage's bar contact
+    for row, strips in rows:
+        for label in ("X3", "X2", "X1"):
+            row.stub(strips[label], strips[label].regions.index("OUT"))
+        if "PULL" in strips:
+            row.stub(strips["PULL"], strips["PULL"].regions.index("OUT"))
+        for source, target in (("X2", "X3"), ("X1", "X2")):
+            row.line(contacts[target] - HEAD // 2, strips[source].column("OUT") + STRIP // 2)
+
+    # load outputs joined across each load; supplies, bias and dummy gates on the far side
+    outputs = {}
+    for row, strips in rows:
+        for label in ("XD2", "XD1", "XI1"):
+            outputs.setdefault(label, []).append(row.join(strips[label], "OUT"))
+        for placed in strips.values():
+            for index, region in enumerate(placed.regions):
+                if region == "RAIL":
+                    row.outward(placed, index)
+
+    # risers: N3 from X3's output and from X1's bar contact, N2 at X2's output, N1 between
+    risers = {"N3": [max(out_x("X3")), contacts["X1"]], "N2": [max(out_x("X2"))]}
+    fixed = risers["N3"] + risers["N2"] + [outputs[label][0][0] for label in ("XD2", "XD1", "XI1")]
+    low = contacts["X2"]
+    high = min(out_x("X1"))
+    best = max(range(low, high + 1, 5), key=lambda x: min(abs(x - other) for other in fixed))
+    risers["N1"] = [best]
+    for xs in risers.values():
+        for x in xs:
+            for row, _ in rows:
+                row.landing(x)
+            canvas.box("Metal2", x - WIRE // 2, n_row.y(-LANDING) - WIRE // 2,
+                       x + WIRE // 2, p_row.y(-LANDING) + WIRE // 2)
+    for label in ("XD2", "XD1", "XI1"):
+        (x, u_n), (_, u_p) = outputs[label]
+        canvas.box("Metal2", x - WIRE // 2, n_row.y(u_n) - WIRE // 2, x + WIRE // 2,
+                   p_row.y(u_p) + WIRE // 2)
+
+    # N3's long run on Metal3 in the gap between the rings
+    x3, x1 = risers["N3"]
+    canvas.box("Metal3", x3 - WIRE // 2, middle - WIRE // 2, x1 + WIRE // 2, middle + WIRE // 2)
+    for x in (x3, x1):
+        via(canvas, "Via2", x, middle)
+
+    # rings
+    left = min(strips[label].left for _, strips in rows for label in strips) - KEEP
+    right = max(strips[label].right for _, strips in rows for label in strips) + KEEP
+    far = HEAD // 2 + METAL_KEEP
+    n_box = (left, n_row.y(n_row.levels["level2"] + far), right, n_row.y(-inner))
+    p_box = (left, p_row.y(-inner), right, p_row.y(p_row.levels["level2"] + far))
+    n_outer = guard_ring(canvas, "sub", n_box, "VSS")
+    p_outer = guard_ring(canvas, "nwell", p_box, "VDD")
+    arms = (left - TIE // 2, right + TIE // 2)
+
+    # inner rails
+    def rail_box(row, level, x1, x2):
+        u = row.levels[level]
+        y1, y2 = sorted((row.y(u - WIRE // 2), row.y(u + WIRE // 2)))
+        return x1, y1, x2, y2
+
+    def heads_x(row, strips, net):
+        return [tech.snap_down((f[0] + f[1]) // 2) for placed in strips.values()
+                for f in placed.fingers(net)]
+
+    track_x0 = max(n_outer[2], p_outer[2]) + 300 + WIRE // 2
+    tracks = {"EN": track_x0, "VBP": track_x0 + PITCH, "VDD": track_x0 + 2 * PITCH,
+              "A1": track_x0 + 3 * PITCH + 500}
+    rails = {}
+    vss = rail_box(n_row, "rail", arms[0] - WIRE // 2, arms[1] + WIRE // 2)
+    vdd = rail_box(p_row, "rail", arms[0] - WIRE // 2, tracks["VDD"] + WIRE // 2)
+    for box in (vss, vdd):
+        canvas.box("Metal2", *box)
+        for x in arms:
+            via(canvas, "Via1", x, (box[1] + box[3]) // 2)
+    rails["VSS"] = [vss]
+    rails["VDD"] = [vdd]
+    xs = heads_x(n_row, n_strips, "VBN")
+    vbn = rail_box(n_row, "level1", min(xs) - WIRE // 2, max(xs) + WIRE // 2)
+    canvas.box("Metal2", *vbn)
+    rails["VBN"] = [vbn]
+    for row, strips, net, level in ((n_row, n_strips, "EN", "level2"), (p_row, p_strips, "EN", "level2"),
+                                    (p_row, p_strips, "VBP", "level1")):
+        xs = heads_x(row, strips, net)
+        box = rail_box(row, level, min(xs) - WIRE // 2, tracks[net] + WIRE // 2)
+        canvas.box("Metal2", *box)
+        via(canvas, "Via2", tracks[net], (box[1] + box[3]) // 2)
+        rails.setdefault(net, []).append(box)
+    via(canvas, "Via2", tracks["VDD"], (vdd[1] + vdd[3]) // 2)
+
+    # rails below the p+ ring for the nets that come down the tracks
+    bottom = n_outer[1]
+    # A1's is short and a pitch further down, clear of the others
+    exported = {"VBP": bottom - PITCH, "VDD": bottom - 2 * PITCH, "A1": bottom - 4 * PITCH}
+    for net, y in exported.items():
+        x1 = left if net != "A1" else tracks["EN"] - PITCH - 3000
+        box = (x1, y - WIRE // 2, tracks[net] + WIRE // 2, y + WIRE // 2)
+        canvas.box("Metal2", *box)
+        via(canvas, "Via2", tracks[net], y)
+        rails[net] = [box] + rails.get(net, [])
+
+    # A1 from its riser across the gap to its track
+    x = outputs["XI1"][0][0]
+    canvas.box("Metal2", x - WIRE // 2, middle - WIRE // 2, tracks["A1"] + WIRE // 2, middle + WIRE // 2)
+    via(canvas, "Via2", tracks["A1"], middle)
+
+    # tracks
+    top_of = {"EN": max(r[3] for r in rails["EN"]), "VBP": max(r[3] for r in rails["VBP"]),
+              "VDD": vdd[3], "A1": middle + WIRE // 2}
+    for net, x in tracks.items():
+        low = min(r[1] for r in rails[net])
+        canvas.box("Metal3", x - WIRE // 2, low, x + WIRE // 2, top_of[net])
+
+    canvas.rails = {net: boxes for net, boxes in rails.items()}
+    for net, boxes in canvas.rails.items():
+        x1, y1, _, y2 = min(boxes, key=lambda box: box[1])
+        canvas.port(net, "Metal2", x1, y1, x1 + 500, y2)
+    return canvas
