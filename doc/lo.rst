@@ -538,32 +538,70 @@ above the channel, each in its own p+ and n-well rings:
        in the p+ ring; the PMOS master, MPB and MPS in the n-well ring
    * - aquit_lo_rb
      - RB, rppd 0.5 x 70.8 um, in a p+ ring
-   * - XD2, X3, XI1, X1, XD1, X2
-     - the ring: the dummy load on N2, stage 3, I1, the enable stage, the dummy load on N1,
-       stage 2
+   * - aquit_lo_ring
+     - the ring core: the three stages, I1 and the dummy loads XD1 and XD2, every NMOS in one
+       p+ ring and every PMOS in one n-well ring
    * - aquit_lo_out
      - the phase splitter, NMOS rows in one p+ ring and PMOS rows in one n-well ring
 
-The ring's order keeps N3 and N1 within three cells each, with I1 beside N3, and N2 closes
-the ring across the six cells. Every cell brings its nets out on Metal2 rails. A Metal3 drop
-lands on one rail of each net of a cell (the lowest in the row, the highest in the DAC) and
-runs to that net's Metal2 track in the channel. Tracks are packed from the left edge, so nets
-whose spans do not overlap share a track. The ring nodes N1, N2, N3 and I1's output A1 keep a
-free track on each side and a 1 um drop pitch, so no ring node runs at minimum space beside
-another net in the channel. VDD and VSS have tracks four pitches wide, with Mn.e's space to
-their neighbours. The ports are labelled on Metal2 at the left end of their tracks.
+Every cell brings its nets out on Metal2 rails. A Metal3 drop lands on one rail of each net
+of a cell (the lowest in the row, the highest in the DAC) and runs to that net's Metal2 track
+in the channel. A drop keeps a pitch clear of the cell's own Metal3 below the rail it lands
+on. Tracks are packed from the left edge, so nets whose spans do not overlap share a track.
+I1's output A1 keeps a free track on each side and a 1 um drop pitch. VDD and VSS have tracks
+four pitches wide, with Mn.e's space to their neighbours. The ports are labelled on Metal2 at
+the left end of their tracks.
 
-Stage 1 (aquit_lo_stage_en) is drawn for this layout. Its NMOS strip has three gates a stack
-(VBN, EN, IN) with uncontacted nodes between them, and its EN pull-up is two 0.3 um fingers
-between VDD regions. A single finger would end on OUT, and Magic's extraction gives a dummy on
-OUT the ring node's whole Metal1 area as its source area (section After extraction). The cells
-whose schematic lists no dummies end each strip on a rail or put the dummy's gate on the net
-of its end region, so that LVS drops it.
+Ring core
+~~~~~~~~~
 
-The block is 433.4 x 271.0 um. DRC is clean on the kit's deck and LVS matches with device sizes,
-for aquit_lo, aquit_lo_stage_en and aquit_lo_out (run lo-extracted-2026-12-22). The placement
-leaves the cells as they were drawn for the schematic, and the row takes a fifth of the
-block's height, so the ring cells' redraw (next step) has room.
+The ring nodes never leave aquit_lo_ring (``aquit/ring.py``), which is drawn for the least
+wiring on them. The NMOS strips hang from the top edge of their row and the PMOS strips stand
+on the bottom edge of theirs, so that the switches, the outputs and the loads' gates lie on the
+two edges that face each other across the rings. Starving sources, supplies, bias and EN are
+taken off the far edges:
+
+- Each stage's two switches and the next load's gate are joined by a poly bar just beyond the
+  strip, contacted between the stage and the load. The bias gates have their heads on the far
+  side, VBN and VBP on one Metal2 rail, EN on a second.
+- A stage's output column runs on Metal1 over its own input bar to a line that ends on the
+  next stage's bar contact. The lines lie 0.3 um beyond the bars, so they cross an input bar
+  only at the output column, and 0.5 um inside the rings.
+- One Metal2 riser a node joins the NMOS and PMOS sides across the two rings, at least 1.5 um
+  from any other riser. N3 runs from X3 at the left end to X1 and I1 at the right end on Metal3
+  in the middle of the 1.8 um gap between the rings, with a riser at each end.
+- The VSS and VDD regions have Metal1 columns to a Metal2 rail over the far part of the strips,
+  about 1 um from the narrow switches, landing on the ring's side arms.
+- The loads' outputs (ND1, ND2, A1) are joined over their two regions and cross on a riser of
+  their own. A1, VBP, VDD and EN come down Metal3 tracks at the cell's right edge to rails
+  below the p+ ring, where the drops land; VBN, EN and VSS are taken from their rails inside.
+
+.. list-table:: Strips of aquit_lo_ring, left to right (widths in um, switches beside the output)
+   :header-rows: 1
+
+   * - row
+     - strips
+   * - NMOS
+     - X3 (VSS, VBN 2.0, switch 0.5, N3, switch, VBN, VSS), XD2, X2, XD1, X1 (with an EN switch
+       of 0.5 um in each stack), I1
+   * - PMOS
+     - X3 (VDD, VBP 4.0, switch 1.0, N3, switch, VBP, VDD), XD2, X2, XD1, the EN pull-up (two
+       0.3 um fingers between VDD regions), X1, I1
+
+Each load strip is VSS (or VDD), IN, OUT, the dummy with its gate on the rail, OUT, as the
+schematic of aquit_lo_inv lists it, so the only dummies on a drawn net are the loads' own, on
+ND1, ND2 and A1. The stage schematics' dummies have all their terminals on a rail and are not
+drawn. The core is 18.2 x 17.4 um.
+
+Magic's wiring on the ring nodes fell from 21.7, 21.6 and 23.3 fF (N1, N2, N3) to 3.5, 3.1
+and 3.6 fF, and f at code 255 at ss_hot from 0.879 to 2.551 GHz on the ring itself (run
+ring-core-2026-12-22). The drawn output chain does not follow the faster ring: LO stays low, so the tune bench finds
+no oscillation.
+
+The block is 433.4 x 269.5 um. DRC is clean on the kit's deck and LVS matches with device sizes
+for aquit_lo with the ring core (run ring-core-2026-12-22). aquit_lo_stage, aquit_lo_stage_en
+and aquit_lo_inv stay in the library as cells of their own, checked against their schematics,
+and are no longer placed.
 
 Ring node capacitance
 ~~~~~~~~~~~~~~~~~~~~~
