@@ -77,9 +77,9 @@ def lo_out(kit="ihp-sg13g2", l=0.13):
     """Phase splitter: I1B drives A; LOB through I2A and I2, LO through the always-on gate and I3.
 
     Widths (NMOS, PMOS) are those of xschem/aquit_lo_out.sch, two fingers a side."""
-    stages = [("IN", "A", 0.49, 0.93), ("A", "AL", 0.365, 1.0), ("AL", "LOB", 0.88, 1.715),
-              ("AB", "LO", 1.0, 1.85)]
-    gate_n, gate_p = 0.35, 0.45
+    stages = [("IN", "A", 0.98, 1.86), ("A", "AL", 0.365, 1.0), ("AL", "LOB", 0.88, 1.715),
+              ("AB", "LO", 1.3, 2.4)]
+    gate_n, gate_p = 0.7, 0.9
     block = Block("aquit_lo_out", kit)
     for device, ring, rail, index, gate_net in (("sg13_lv_nmos", "sub", "VSS", 2, "VDD"),
                                                 ("sg13_lv_pmos", "nwell", "VDD", 3, "VSS")):
@@ -92,8 +92,8 @@ def lo_out(kit="ihp-sg13g2", l=0.13):
     return block.finish(["IN", "LO", "LOB", "VDD", "VSS"])
 
 
-def lo_inv(kit="ihp-sg13g2", wn=0.42, wp=0.93, l=0.13):
-    """I1, whose threshold meets the ring's swing, and the dummy loads on the other ring nodes."""
+def lo_inv(kit="ihp-sg13g2", wn=0.52, wp=1.16, l=0.13):
+    """I1, whose threshold meets the ring's swing."""
     return inverter_pair("aquit_lo_inv", dict(w=wn, l=l, regions=["VSS", "OUT"], gates=["IN"]),
                          dict(w=wp, l=l, regions=["VDD", "OUT"], gates=["IN"]),
                          ["IN", "OUT", "VDD", "VSS"], kit)

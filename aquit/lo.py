@@ -94,9 +94,10 @@ class Placed:
             raise ValueError(f"{self.canvas.name}: no Metal2 rail for {cell_net}")
         return max(rails, key=lambda r: r[1]) if self.below else min(rails, key=lambda r: r[1])
 
-    def metal3_left(self):
-        """Left edge of the cell's Metal3 that a drop could meet on its way to a rail."""
-        region = self.canvas.region("Metal3")
+    def metal3_spans(self):
+        """x extents, in the block, of the cell's Metal3 that a drop could meet on its way from
+        a rail to the channel."""
+        region = self.canvas.region("Metal3").merged()
         box = self.canvas.cell.bbox()
         landings = [self.landing(cell_net) for cell_net in self.nets]
         if self.below:
@@ -104,7 +105,8 @@ class Placed:
         else:
             reach = db.Box(box.left, box.bottom, box.right, max(r[3] for r in landings))
         region &= db.Region(reach)
-        return None if region.is_empty() else region.bbox().left + self.x
+        return [(shape.left + self.x, shape.right + self.x)
+                for shape in (polygon.bbox() for polygon in region.each())]
 
 
 class Router:
@@ -119,9 +121,13 @@ class Router:
 
     def choose_drops(self, placed):
         x1, _, x2, _ = placed.bbox()
-        limit = placed.metal3_left()
-        high = (limit - PITCH) if limit is not None else x2 - 400
+        high = x2 - 400
         low = x1 + 400
+        metal3 = placed.metal3_spans()
+        space = PITCH - WIRE
+
+        def meets_metal3(x):
+            return any(x + WIRE // 2 + space > a and x - WIRE // 2 - space < b for a, b in metal3)
         wanted = []
         for cell_net, net in placed.nets.items():
             x1, y1, x2, y2 = placed.landing(cell_net)
@@ -137,7 +143,7 @@ class Router:
             if placed.extend:
                 order += sorted(set(candidates) - set(inside), key=lambda x: abs(x - centre))
             for x in order:
-                if self.free(x, clearance):
+                if self.free(x, clearance) and not meets_metal3(x):
                     break
             else:
                 raise ValueError(f"{placed.canvas.name}: no room for a drop of {net}")
@@ -200,10 +206,11 @@ def lo(kit="ihp-sg13g2", ring=None):
     row.append(Placed(bias_resistor(kit), {"PLUS": "BX", "MINUS": "VSS", "VSS": "VSS"},
                       extend=False))
 
-    # the ring core holds X1 to X3, I1 and the dummy loads; its ring nodes stay inside it
-    row += [Placed(ring_core(kit, **(ring or {})), {"VBN": "OUT", "VBP": "VBP", "EN": "EN", "A1": "A1",
-                                    **supplies}, extend=False),
-            Placed(cells.lo_out(kit), {"IN": "A1", "LO": "LO", "LOB": "LOB", **supplies})]
+    # the core holds X1 to X3, I1, the dummy loads and the phase splitter; its ring nodes, A1
+    # and the splitter's inner nodes stay inside it
+    row.append(Placed(ring_core(kit, **(ring or {})),
+                      {"VBN": "OUT", "VBP": "VBP", "EN": "EN", "LO": "LO", "LOB": "LOB", **supplies},
+                      extend=False))
 
     # row cells left to right from the DAC's left edge
     x = dac.bbox()[0]

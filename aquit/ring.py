@@ -1,4 +1,5 @@
-"""The ring core of aquit_lo: X1 to X3, I1 and the dummy loads in one p+ and one n-well ring."""
+"""The core of aquit_lo: X1 to X3, I1, the dummy loads and the phase splitter in one p+ and one
+n-well ring."""
 
 from dataclasses import dataclass, field
 
@@ -21,6 +22,13 @@ LINE = (960, 1170)   # 300 beyond the bar, so the lines do not overlap it
 LANDING = 1065       # centre of a riser's via on a line
 CLEAR = 500          # ring-node Metal1 to the ring's Metal1
 OUT_TO_CONTACT = 755  # a stage's output stub to the contact of its own input bar
+
+
+# the phase splitter of xschem/aquit_lo_out.sch, in the order drawn: (label, input, output,
+# NMOS and PMOS finger width in um), two fingers a side
+CHAIN = (("I1B", "A1", "A", 0.98, 1.86), ("I2A", "A", "AL", 0.365, 1.0),
+         ("I2", "AL", "LOB", 0.88, 1.715), ("TG", "A", "AB", 0.7, 0.9),
+         ("I3", "AB", "LO", 1.3, 2.4))
 
 
 @dataclass
@@ -220,9 +228,13 @@ class Row:
         return right, -(u1 + u2) // 2
 
 
-def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0.42, 0.93),
-              name="aquit_lo_ring"):
-    """wn and wp are (source, switch) of one stack a side; inv is I1's and each load's (NMOS, PMOS)."""
+def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0.52, 1.16),
+              chain=CHAIN, name="aquit_lo_ring"):
+    """wn and wp are (source, switch) of one stack a side; inv is I1's and each load's (NMOS, PMOS),
+    the loads on N1 and N2 being gates with drain and source on the rail, which do not switch;
+    chain is the phase splitter as in CHAIN.
+
+    Left to right: the ring with I1, the Metal3 tracks of EN, VBP and VDD, then the splitter."""
     tech = load(kit)
     canvas = Canvas(tech, name)
     n_source, n_switch = (tech.to_nm(w) for w in wn)
@@ -250,16 +262,19 @@ def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0
             regions = ["RAIL", None, None, "OUT", None, None, "RAIL"]
         return gates, regions
 
-    def load_strip(width, dummy):
+    def load_strip(width):
+        return [Gate("IN", width, "bar")], ["RAIL", "RAIL"]
+
+    def inverter_strip(width, dummy):
         return [Gate("IN", width, "bar"), Gate(dummy, width, "rail")], ["RAIL", "OUT", "OUT"]
 
     # PMOS row first: it holds the pull-up as well, so X1 is placed from its right edge
     p_strips = {}
     x = 0
     for label, (gates, regions) in (("X3", stage("VBP", p_source, p_switch)),
-                                    ("XD2", load_strip(inv_p, "VDD")),
+                                    ("XD2", load_strip(inv_p)),
                                     ("X2", stage("VBP", p_source, p_switch)),
-                                    ("XD1", load_strip(inv_p, "VDD")),
+                                    ("XD1", load_strip(inv_p)),
                                     ("PULL", ([Gate("EN", pull, "level2")] * 2,
                                               ["RAIL", "OUT", "RAIL"])),
                                     ("X1", stage("VBP", p_source, p_switch))):
@@ -268,9 +283,9 @@ def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0
 
     n_strips = {}
     for label, (gates, regions) in (("X3", stage("VBN", n_source, n_switch)),
-                                    ("XD2", load_strip(inv_n, "VSS")),
+                                    ("XD2", load_strip(inv_n)),
                                     ("X2", stage("VBN", n_source, n_switch)),
-                                    ("XD1", load_strip(inv_n, "VSS"))):
+                                    ("XD1", load_strip(inv_n))):
         start = p_strips[label].left
         n_strips[label] = n_row.strip(label, start, gates, regions)
     gates, regions = stage("VBN", n_source, n_switch, en=True)
@@ -281,7 +296,31 @@ def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0
     n_strips["X1"] = n_row.strip("X1", start, gates, regions)
     start = max(n_strips["X1"].right, p_strips["X1"].right) + GAP
     for row, strips, width, dummy in ((n_row, n_strips, inv_n, "VSS"), (p_row, p_strips, inv_p, "VDD")):
-        strips["XI1"] = row.strip("XI1", start, *load_strip(width, dummy))
+        strips["XI1"] = row.strip("XI1", start, *inverter_strip(width, dummy))
+
+    # the tracks cross both rows between I1 and the splitter, on Metal3 only
+    track_x0 = max(n_strips["XI1"].right, p_strips["XI1"].right) + GAP + WIRE // 2
+    tracks = {"EN": track_x0, "VBP": track_x0 + PITCH, "VDD": track_x0 + 2 * PITCH}
+
+    # the splitter: inverters with both fingers on one bar, the gate's fingers on level 1,
+    # tied to VDD in the NMOS row and to VSS in the PMOS row, between two dummies tied off to
+    # the row's rail, as xschem/aquit_lo_out.sch has them
+    ties = {"sg13_lv_nmos": ("VDD", "VSS"), "sg13_lv_pmos": ("VSS", "VDD")}
+    x = tracks["VDD"] + WIRE // 2 + GAP
+    for label, _, _, chain_n, chain_p in chain:
+        for row, strips, width in ((n_row, n_strips, chain_n), (p_row, p_strips, chain_p)):
+            w = tech.to_nm(width)
+            if label == "TG":
+                on, off = ties[row.device]
+                gates = [Gate(off, w, "rail")] + [Gate(on, w, "level1")] * 2 + [Gate(off, w, "rail")]
+                regions = ["A", "A", "AB", "A", "A"]
+            else:
+                gates = [Gate("IN", w, "bar")] * 2
+                regions = ["RAIL", "OUT", "RAIL"]
+            strips[label] = row.strip(label, x, gates, regions)
+        x = max(n_strips[label].right, p_strips[label].right) + GAP
+    # Metal3 from the PMOS row's VSS rail down to the NMOS row's
+    vss_tie = x + WIRE // 2
 
     rows = ((n_row, n_strips), (p_row, p_strips))
 
@@ -308,16 +347,40 @@ def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0
     # load outputs joined across each load; supplies, bias and dummy gates on the far side
     outputs = {}
     for row, strips in rows:
-        for label in ("XD2", "XD1", "XI1"):
-            outputs.setdefault(label, []).append(row.join(strips[label], "OUT"))
+        outputs.setdefault("XI1", []).append(row.join(strips["XI1"], "OUT"))
         for placed in strips.values():
             for index, region in enumerate(placed.regions):
                 if region == "RAIL":
                     row.outward(placed, index)
 
+    # splitter: each inverter's bar contacted at its left column, fed by a line from the left;
+    # the gate's two A columns joined beyond its far edge
+    splitter = [label for label, *_ in chain]
+    for row, strips in rows:
+        for label in splitter:
+            placed = strips[label]
+            if label != "TG":
+                row.bar(placed.fingers("IN"), placed.columns[0])
+            row.stub(placed, 1)
+        gate = strips["TG"]
+        row.stub(gate, 1)
+        row.stub(gate, 2)
+        u = max(g.w for g in gate.gates) + 250
+        for index in (0, 1, 3, 4):
+            column = gate.columns[index]
+            row.box("Metal1", column - STRIP // 2, gate.spans[index][1] - 10, column + STRIP // 2, u + STRIP)
+        row.box("Metal1", gate.columns[0] - STRIP // 2, u, gate.columns[4] + STRIP // 2, u + STRIP)
+        # A1 from I1's output, then A, AL and AB each to the next inverter's bar
+        x = outputs["XI1"][0][0] if row is n_row else outputs["XI1"][1][0]
+        row.box("Metal1", x - STRIP // 2, -LINE[1], x + STRIP // 2, -190)
+        for source, column, target in ((x, None, "I1B"), ("I1B", 1, "I2A"), ("I2A", 1, "I2"),
+                                       ("TG", 2, "I3")):
+            start = source if column is None else strips[source].columns[column]
+            row.line(start - STRIP // 2, strips[target].columns[0] + HEAD // 2)
+
     # risers: N3 from X3's output and from X1's bar contact, N2 at X2's output, N1 between
     risers = {"N3": [max(out_x("X3")), contacts["X1"]], "N2": [max(out_x("X2"))]}
-    fixed = risers["N3"] + risers["N2"] + [outputs[label][0][0] for label in ("XD2", "XD1", "XI1")]
+    fixed = risers["N3"] + risers["N2"] + [outputs["XI1"][0][0]]
     low = contacts["X2"]
     high = min(out_x("X1"))
     best = max(range(low, high + 1, 5), key=lambda x: min(abs(x - other) for other in fixed))
@@ -328,20 +391,30 @@ def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0
                 row.landing(x)
             canvas.box("Metal2", x - WIRE // 2, n_row.y(-LANDING) - WIRE // 2,
                        x + WIRE // 2, p_row.y(-LANDING) + WIRE // 2)
-    for label in ("XD2", "XD1", "XI1"):
+    for label in ("XI1",):
         (x, u_n), (_, u_p) = outputs[label]
         canvas.box("Metal2", x - WIRE // 2, n_row.y(u_n) - WIRE // 2, x + WIRE // 2,
                    p_row.y(u_p) + WIRE // 2)
+    # splitter risers: every output, and A once more at the gate's left column
+    chain_risers = {label: n_strips[label].columns[1] for label in splitter}
+    chain_risers["TG"] = n_strips["TG"].columns[2]
+    chain_risers["TG_A"] = n_strips["TG"].columns[1]
+    for x in chain_risers.values():
+        for row, _ in rows:
+            row.landing(x)
+        canvas.box("Metal2", x - WIRE // 2, n_row.y(-LANDING) - WIRE // 2,
+                   x + WIRE // 2, p_row.y(-LANDING) + WIRE // 2)
 
-    # N3's long run on Metal3 in the gap between the rings
-    x3, x1 = risers["N3"]
-    canvas.box("Metal3", x3 - WIRE // 2, middle - WIRE // 2, x1 + WIRE // 2, middle + WIRE // 2)
-    for x in (x3, x1):
-        via(canvas, "Via2", x, middle)
+    # N3's long run on Metal3 in the gap between the rings, and A's from I1B to the gate
+    for x_from, x_to in ((risers["N3"][0], risers["N3"][1]), (chain_risers["I1B"], chain_risers["TG_A"])):
+        canvas.box("Metal3", x_from - WIRE // 2, middle - WIRE // 2, x_to + WIRE // 2, middle + WIRE // 2)
+        for x in (x_from, x_to):
+            via(canvas, "Via2", x, middle)
 
     # rings
     left = min(strips[label].left for _, strips in rows for label in strips) - KEEP
     right = max(strips[label].right for _, strips in rows for label in strips) + KEEP
+    right = max(right, vss_tie + WIRE // 2 + KEEP)
     far = HEAD // 2 + METAL_KEEP
     n_box = (left, n_row.y(n_row.levels["level2"] + far), right, n_row.y(-inner))
     p_box = (left, p_row.y(-inner), right, p_row.y(p_row.levels["level2"] + far))
@@ -359,12 +432,9 @@ def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0
         return [tech.snap_down((f[0] + f[1]) // 2) for placed in strips.values()
                 for f in placed.fingers(net)]
 
-    track_x0 = max(n_outer[2], p_outer[2]) + 300 + WIRE // 2
-    tracks = {"EN": track_x0, "VBP": track_x0 + PITCH, "VDD": track_x0 + 2 * PITCH,
-              "A1": track_x0 + 3 * PITCH + 500}
     rails = {}
     vss = rail_box(n_row, "rail", arms[0] - WIRE // 2, arms[1] + WIRE // 2)
-    vdd = rail_box(p_row, "rail", arms[0] - WIRE // 2, tracks["VDD"] + WIRE // 2)
+    vdd = rail_box(p_row, "rail", arms[0] - WIRE // 2, arms[1] + WIRE // 2)
     for box in (vss, vdd):
         canvas.box("Metal2", *box)
         for x in arms:
@@ -384,25 +454,49 @@ def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0
         rails.setdefault(net, []).append(box)
     via(canvas, "Via2", tracks["VDD"], (vdd[1] + vdd[3]) // 2)
 
-    # rails below the p+ ring for the nets that come down the tracks
+    # the gate's level 1 rails: VDD in the NMOS row to the VDD track, VSS in the PMOS row to
+    # the Metal3 that comes down to the NMOS row's VSS rail
+    xs = heads_x(n_row, n_strips, "VDD")
+    box = rail_box(n_row, "level1", tracks["VDD"] - WIRE // 2, max(xs) + WIRE // 2)
+    canvas.box("Metal2", *box)
+    via(canvas, "Via2", tracks["VDD"], (box[1] + box[3]) // 2)
+    xs = heads_x(p_row, p_strips, "VSS")
+    box = rail_box(p_row, "level1", min(xs) - WIRE // 2, vss_tie + WIRE // 2)
+    canvas.box("Metal2", *box)
+    tie_top = (box[1] + box[3]) // 2
+    tie_bottom = (vss[1] + vss[3]) // 2
+    for y in (tie_top, tie_bottom):
+        via(canvas, "Via2", vss_tie, y)
+    canvas.box("Metal3", vss_tie - WIRE // 2, tie_bottom - WIRE // 2, vss_tie + WIRE // 2,
+               tie_top + WIRE // 2)
+
+    # rails below the p+ ring: VBP and VDD from their tracks, LO and LOB under the splitter
     bottom = n_outer[1]
-    # A1's is short and a pitch further down, clear of the others
-    exported = {"VBP": bottom - PITCH, "VDD": bottom - 2 * PITCH, "A1": bottom - 4 * PITCH}
+    exported = {"VBP": bottom - PITCH, "VDD": bottom - 2 * PITCH}
     for net, y in exported.items():
-        x1 = left if net != "A1" else tracks["EN"] - PITCH - 3000
-        box = (x1, y - WIRE // 2, tracks[net] + WIRE // 2, y + WIRE // 2)
+        box = (left, y - WIRE // 2, tracks[net] + WIRE // 2, y + WIRE // 2)
         canvas.box("Metal2", *box)
         via(canvas, "Via2", tracks[net], y)
         rails[net] = [box] + rails.get(net, [])
-
-    # A1 from its riser across the gap to its track
-    x = outputs["XI1"][0][0]
-    canvas.box("Metal2", x - WIRE // 2, middle - WIRE // 2, tracks["A1"] + WIRE // 2, middle + WIRE // 2)
-    via(canvas, "Via2", tracks["A1"], middle)
+    # LO and LOB leave their risers on Metal3, low in the gap and clear of A's run, to rails
+    # end to end on one line: LOB's to the left of its riser, LO's from the gate to its riser,
+    # so that the two outputs, which swing against each other, never run side by side
+    y = bottom - 3 * PITCH
+    lob_x, lo_x = chain_risers["I2"], chain_risers["I3"]
+    spans = {"LOB": (n_strips[splitter[0]].left, lob_x + WIRE // 2),
+             "LO": (lob_x + WIRE // 2 + PITCH, lo_x + WIRE // 2)}
+    for net, x in (("LO", lo_x), ("LOB", lob_x)):
+        start = n_row.y(-LANDING) + PITCH
+        via(canvas, "Via2", x, start)
+        via(canvas, "Via2", x, y)
+        canvas.box("Metal3", x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, start + WIRE // 2)
+        box = (spans[net][0], y - WIRE // 2, spans[net][1], y + WIRE // 2)
+        canvas.box("Metal2", *box)
+        rails[net] = [box]
 
     # tracks
     top_of = {"EN": max(r[3] for r in rails["EN"]), "VBP": max(r[3] for r in rails["VBP"]),
-              "VDD": vdd[3], "A1": middle + WIRE // 2}
+              "VDD": vdd[3]}
     for net, x in tracks.items():
         low = min(r[1] for r in rails[net])
         canvas.box("Metal3", x - WIRE // 2, low, x + WIRE // 2, top_of[net])

@@ -70,11 +70,9 @@ N 1200 -500 1180 -500 {lab=OUT}
 N 1300 -600 1300 -620 {lab=VDD}
 N 1300 -440 1300 -420 {lab=VSS}
 N 500 -100 480 -100 {lab=N1}
-N 700 -100 720 -100 {lab=ND1}
 N 600 -160 600 -180 {lab=VDD}
 N 600 -40 600 -20 {lab=VSS}
 N 850 -100 830 -100 {lab=N2}
-N 1050 -100 1070 -100 {lab=ND2}
 N 950 -160 950 -180 {lab=VDD}
 N 950 -40 950 -20 {lab=VSS}
 N 1200 -100 1180 -100 {lab=N3}
@@ -326,14 +324,12 @@ C {devices/lab_pin.sym} 1180 -520 0 0 {name=l60 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l61 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1300 -620 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 -420 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {aquit_lo_inv.sym} 600 -100 0 0 {name=XD1}
+C {aquit_lo_load.sym} 600 -100 0 0 {name=XD1}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l64 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 720 -100 0 1 {name=l65 sig_type=std_logic lab=ND1}
 C {devices/lab_pin.sym} 600 -180 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 -20 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {aquit_lo_inv.sym} 950 -100 0 0 {name=XD2}
+C {aquit_lo_load.sym} 950 -100 0 0 {name=XD2}
 C {devices/lab_pin.sym} 830 -100 0 0 {name=l68 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1070 -100 0 1 {name=l69 sig_type=std_logic lab=ND2}
 C {devices/lab_pin.sym} 950 -180 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 950 -20 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {aquit_lo_inv.sym} 1300 -100 0 0 {name=XI1}

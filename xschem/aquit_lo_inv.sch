@@ -18,7 +18,7 @@ C {devices/iopin.sym} -400 -20 0 1 {name=p3 lab=VDD}
 C {devices/iopin.sym} -400 20 0 1 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN
 l=0.13u
-w=0.42u
+w=0.52u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -40 100 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 60 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP
 l=0.13u
-w=0.93u
+w=1.16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 60 -100 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {dummy beside OUT; the one beside the rail has every pin on the rail} 160 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MND
 l=0.13u
-w=0.42u
+w=0.52u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MPD
 l=0.13u
-w=0.93u
+w=1.16u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -166,7 +166,7 @@ N 1730 -400 1710 -400 {lab=VDD}
 N 1770 -400 1810 -400 {lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN1B1
 l=0.13u
-w=0.49u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} -40 150 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 60 150 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP1B1
 l=0.13u
-w=0.93u
+w=1.86u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} -40 -150 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 60 -150 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=MN1B2
 l=0.13u
-w=0.49u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 110 150 0 0 {name=l11 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 210 150 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -150 0 0 {name=MP1B2
 l=0.13u
-w=0.93u
+w=1.86u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 110 -150 0 0 {name=l15 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 210 -150 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN1BD1
 l=0.13u
-w=0.49u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} -40 400 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 60 400 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1BD1
 l=0.13u
-w=0.93u
+w=1.86u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} -40 -400 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 60 -400 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 400 0 0 {name=MN1BD2
 l=0.13u
-w=0.49u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 110 400 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 210 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -400 0 0 {name=MP1BD2
 l=0.13u
-w=0.93u
+w=1.86u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -454,7 +454,7 @@ C {devices/lab_pin.sym} 910 -400 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1010 -400 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MNTG1
 l=0.13u
-w=0.35u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 1160 150 0 0 {name=l99 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 150 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MPTG1
 l=0.13u
-w=0.45u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 1160 -150 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -150 0 1 {name=l104 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 150 0 0 {name=MNTG2
 l=0.13u
-w=0.35u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 1310 150 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1410 150 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -150 0 0 {name=MPTG2
 l=0.13u
-w=0.45u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -502,7 +502,7 @@ C {devices/lab_pin.sym} 1310 -150 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1410 -150 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNTGD1
 l=0.13u
-w=0.35u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -514,7 +514,7 @@ C {devices/lab_pin.sym} 1160 400 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 400 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MPTGD1
 l=0.13u
-w=0.45u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 1160 -400 0 0 {name=l119 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 -400 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 400 0 0 {name=MNTGD2
 l=0.13u
-w=0.35u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -538,7 +538,7 @@ C {devices/lab_pin.sym} 1310 400 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1410 400 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -400 0 0 {name=MPTGD2
 l=0.13u
-w=0.45u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -550,7 +550,7 @@ C {devices/lab_pin.sym} 1310 -400 0 0 {name=l127 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1410 -400 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MN31
 l=0.13u
-w=1u
+w=1.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -562,7 +562,7 @@ C {devices/lab_pin.sym} 1560 150 0 0 {name=l131 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 1660 150 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MP31
 l=0.13u
-w=1.85u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -574,7 +574,7 @@ C {devices/lab_pin.sym} 1560 -150 0 0 {name=l135 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 1660 -150 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 150 0 0 {name=MN32
 l=0.13u
-w=1u
+w=1.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -586,7 +586,7 @@ C {devices/lab_pin.sym} 1710 150 0 0 {name=l139 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 1810 150 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -150 0 0 {name=MP32
 l=0.13u
-w=1.85u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -598,7 +598,7 @@ C {devices/lab_pin.sym} 1710 -150 0 0 {name=l143 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 1810 -150 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MN3D1
 l=0.13u
-w=1u
+w=1.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -610,7 +610,7 @@ C {devices/lab_pin.sym} 1560 400 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1660 400 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MP3D1
 l=0.13u
-w=1.85u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -622,7 +622,7 @@ C {devices/lab_pin.sym} 1560 -400 0 0 {name=l151 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1660 -400 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 400 0 0 {name=MN3D2
 l=0.13u
-w=1u
+w=1.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -634,7 +634,7 @@ C {devices/lab_pin.sym} 1710 400 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1810 400 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -400 0 0 {name=MP3D2
 l=0.13u
-w=1.85u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
