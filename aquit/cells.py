@@ -39,7 +39,7 @@ def inverter_pair(name, nmos, pmos, ports, kit="ihp-sg13g2"):
     return block.finish(ports)
 
 
-def lo_stage(kit="ihp-sg13g2", order="rail", wn=(2.0, 0.5), wp=(4.0, 1.0), l=0.13):
+def lo_stage(kit="ihp-sg13g2", order="rail", wn=(2.2, 0.55), wp=(4.4, 1.1), l=0.13):
     """Current-starved inverter stage, two series stacks a side.
 
     wn and wp are the widths of the starving source and of the switch of one stack; the
@@ -53,7 +53,7 @@ def lo_stage(kit="ihp-sg13g2", order="rail", wn=(2.0, 0.5), wp=(4.0, 1.0), l=0.1
     return inverter_pair("aquit_lo_stage", *sides, ["IN", "OUT", "VBP", "VBN", "VDD", "VSS"], kit)
 
 
-def lo_stage_en(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, l=0.13):
+def lo_stage_en(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, l=0.13):
     """Stage 1: the starved stage with an EN switch in each NMOS stack and a PMOS pull-up on EN.
 
     The schematic lists no dummies, so every dummy has all three terminals on one net."""

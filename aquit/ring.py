@@ -228,7 +228,7 @@ class Row:
         return right, -(u1 + u2) // 2
 
 
-def ring_core(kit="ihp-sg13g2", wn=(2.0, 0.5), wp=(4.0, 1.0), w_pull=0.6, inv=(0.52, 1.16),
+def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(0.52, 1.16),
               chain=CHAIN, name="aquit_lo_ring"):
     """wn and wp are (source, switch) of one stack a side; inv is I1's and each load's (NMOS, PMOS),
     the loads on N1 and N2 being gates with drain and source on the rail, which do not switch;

@@ -2,6 +2,7 @@
 and the range points of benches/ring_core.py for each candidate."""
 
 import argparse
+import inspect
 import pathlib
 import re
 import subprocess
@@ -12,10 +13,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import ring_core  # noqa: E402
 from aquit import lo  # noqa: E402
+from aquit.ring import ring_core as ring_core_cell  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# (source, switch) scale of every stage's stacks; I1, the loads and the EN pull-up keep their size
+# (source, switch) scale of every stage's stacks; I1, the loads, the splitter and the EN pull-up
+# keep their size
 CANDIDATES = {
     "sources_1.5": (1.5, 1.0),
     "sources_2": (2.0, 1.0),
@@ -27,8 +30,13 @@ CANDIDATES = {
     "switches_1.5": (1.0, 1.5),
     "switches_2": (1.0, 2.0),
     "switches_1.25": (1.0, 1.25),
+    "core": (1.0, 1.0),
+    "all_1.1": (1.1, 1.1),
+    "sources_1.1_switches_1.25": (1.1, 1.25),
 }
-BASE_N, BASE_P = (2.0, 0.5), (4.0, 1.0)
+# scales apply to the sizes drawn now; rounds before 2026-12-23 scaled (2.0, 0.5) and (4.0, 1.0)
+BASE_N = inspect.signature(ring_core_cell).parameters["wn"].default
+BASE_P = inspect.signature(ring_core_cell).parameters["wp"].default
 STAGES = ("aquit_lo_stage", "aquit_lo_stage_en")
 
 CONFIG = """include = "{root}/signoff/lo.limits.toml"

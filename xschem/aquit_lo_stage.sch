@@ -81,7 +81,7 @@ C {devices/iopin.sym} -200 -340 0 1 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 340 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=MP1A
 l=0.13u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -89,7 +89,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP2A
 l=0.13u
-w=1u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -97,7 +97,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -270 0 0 {name=MP1B
 l=0.13u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -105,7 +105,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -150 0 0 {name=MP2B
 l=0.13u
-w=1u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -113,7 +113,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 270 0 0 {name=MN1A
 l=0.13u
-w=2u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -121,7 +121,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN2A
 l=0.13u
-w=0.5u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -129,7 +129,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 270 0 0 {name=MN1B
 l=0.13u
-w=2u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -137,7 +137,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 150 0 0 {name=MN2B
 l=0.13u
-w=0.5u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -145,7 +145,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=MPD1
 l=0.13u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -153,7 +153,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 580 0 0 {name=MPD2
 l=0.13u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -161,7 +161,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 580 0 0 {name=MND1
 l=0.13u
-w=2u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -169,7 +169,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 580 0 0 {name=MND2
 l=0.13u
-w=2u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos

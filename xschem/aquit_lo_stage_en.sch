@@ -60,7 +60,7 @@ C {devices/iopin.sym} -600 -200 0 1 {name=p6 lab=VDD}
 C {devices/iopin.sym} -600 -160 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1A
 l=0.13u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} -40 -400 0 0 {name=l3 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 60 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MP2A
 l=0.13u
-w=1u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} -40 -220 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 60 -220 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -220 0 0 {name=MP2B
 l=0.13u
-w=1u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 360 -220 0 0 {name=l11 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 460 -220 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MP1B
 l=0.13u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 760 -220 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 860 -220 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MN1A
 l=0.13u
-w=2u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} -40 500 0 0 {name=l23 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 60 500 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MNEA
 l=0.13u
-w=0.5u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} -40 320 0 0 {name=l27 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 60 320 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MN2A
 l=0.13u
-w=0.5u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} -40 140 0 0 {name=l31 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 60 140 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 140 0 0 {name=MN2B
 l=0.13u
-w=0.5u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 360 140 0 0 {name=l35 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 460 140 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MNEB
 l=0.13u
-w=0.5u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 360 320 0 0 {name=l39 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 460 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN1B
 l=0.13u
-w=2u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
