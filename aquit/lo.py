@@ -266,6 +266,7 @@ def lo(kit="ihp-sg13g2", ring=None):
             top.port(net, "Metal2", low - WIRE // 2, y1, low - WIRE // 2 + 500, y2)
 
     top.drops = [(net, x) for placed in everything for net, x, _ in placed.drops.values()]
+    top.placed = {placed.canvas.name: placed for placed in everything}
     for placed in everything:
         for net, x, rail in placed.drops.values():
             rx1, ry1, rx2, ry2 = rail

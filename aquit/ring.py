@@ -505,4 +505,33 @@ def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(
     for net, boxes in canvas.rails.items():
         x1, y1, _, y2 = min(boxes, key=lambda box: box[1])
         canvas.port(net, "Metal2", x1, y1, x1 + 500, y2)
+
+    # where the inner nets and the parts of the core lie, for benches that read its layout
+    def riser(x, y1=n_row.y(-LANDING), y2=p_row.y(-LANDING)):
+        return ("Metal2", (x - WIRE // 2, y1 - WIRE // 2, x + WIRE // 2, y2 + WIRE // 2))
+
+    marks = {net: [riser(x) for x in xs] for net, xs in risers.items()}
+    (x, u_n), (_, u_p) = outputs["XI1"]
+    marks["A1"] = [riser(x, n_row.y(u_n), p_row.y(u_p))]
+    outputs_of = {label: output for label, _, output, *_ in chain}
+    outputs_of["TG_A"] = outputs_of["I1B"]
+    for label, x in chain_risers.items():
+        marks.setdefault(outputs_of[label], []).append(riser(x))
+    canvas.marks = marks
+
+    areas = []
+    for name, (x1, y1, x2, y2) in (("the p+ ring", n_box), ("the n-well ring", p_box)):
+        ox1, oy1, ox2, oy2 = x1 - TIE, y1 - TIE, x2 + TIE, y2 + TIE
+        for arm in ((ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)):
+            areas.append((name, arm))
+    titles = {"PULL": "X1 EN pull-up"}
+    for row, strips in rows:
+        kind = "NMOS" if row is n_row else "PMOS"
+        for label, placed in strips.items():
+            y1, y2 = sorted((row.y(-LINE[1]), row.y(row.levels["level2"] + HEAD // 2)))
+            areas.append((f"{titles.get(label, label)} {kind}", (placed.left, y1, placed.right, y2)))
+    areas.append(("the gap between the rings", (left, n_box[3] + TIE, right, p_box[1] - TIE)))
+    areas.append(("the EN, VBP and VDD tracks", (tracks["EN"] - WIRE // 2, exported["VDD"] - WIRE // 2,
+                                                 tracks["VDD"] + WIRE // 2, vdd[3])))
+    canvas.areas = areas
     return canvas

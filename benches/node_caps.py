@@ -1,4 +1,5 @@
-"""Ring node capacitance by part on the extracted aquit_lo, and the drawn shapes behind its wiring."""
+"""Capacitance by part on the nodes of aquit_lo's ring core, from the extracted block, and the drawn
+shapes behind its wiring."""
 
 import argparse
 import dataclasses
@@ -26,8 +27,16 @@ EXTRACT_TECH = KIT / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 COUPLED_CASE = ROOT / "tests" / "cases" / "coupled_m2.json"
 FOLDER = ROOT / "build" / "nodecaps"
 
-NODES = ("N1", "N2", "N3", "A1")
+# nodes by their net in the extracted netlist; the splitter's inner nets are XOUT's
+NODES = ("N1", "N2", "N3", "A1", "XOUT_A", "XOUT_AL", "XOUT_AB", "LO", "LOB")
 RING = {"n1", "n2", "n3", "a1"}
+SPLITTER = {"xout_a", "xout_al", "xout_ab"}
+OUTPUTS = {"lo", "lob"}
+DRIVEN = RING | SPLITTER | OUTPUTS
+
+# net of the core (aquit.ring) -> net of the block, where the two differ
+CORE_NETS = {"A": "XOUT_A", "AL": "XOUT_AL", "AB": "XOUT_AB"}
+CORE = "aquit_lo_ring"
 
 # file in the input folder: where --collect copies it from
 SOURCES = {
@@ -38,20 +47,24 @@ SOURCES = {
     "schematic.spice": "build/netlist/aquit_lo.spice",
 }
 TRACKS = "tracks.json"
+PLACES = "core.json"
 
 # neighbour groups of the Cw split; Magic writes the substrate to VSS
 GROUPS = (("VSS and substrate", {"vss"}), ("VDD", {"vdd"}), ("VBP", {"vbp"}), ("OUT (VBN)", {"out"}),
-          ("EN", {"en"}), ("ring nodes", RING), ("rest", None))
+          ("EN", {"en"}), ("ring nodes", RING), ("splitter nodes", SPLITTER), ("LO, LOB", OUTPUTS),
+          ("rest", None))
 
 RUN_DISTANCE = 1000     # nm, parallel runs on one layer
-JOIN = 950              # nm, half the gap that still joins shapes into one cell
 LEAST_SPACE = {"Metal2": 210, "Metal3": 210}
+MARK_LAYERS = ("Metal1", "Metal2", "Metal3")
 TOP_NEIGHBOURS = 3
 
 # Magic plane names of the wiring layers, from the bottom
 PLANES = {"GatPoly": "allpoly", "Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3"}
 WIRING = ("GatPoly", "Metal1", "Metal2", "Metal3")
 DIFFUSION = "alldifflvnonfet"
+# .ext records that carry no node, name or capacitance
+EXT_OTHER = {"timestamp", "version", "tech", "style", "parameters", "port", "device", "fet", "attr"}
 EXT_TYPES = {"p": "poly", "pdif": "pdiff", "ndif": "ndiff", "m1": "Metal1", "m2": "Metal2", "m3": "Metal3"}
 
 # hand device figures, typical; fF/um2 and fF/um
@@ -69,6 +82,10 @@ FIGURE_SOURCES = ("oxide from TGOXPW 2.65 nm and TGOXNW 2.45 nm, overlap CMILLER
                   "0.35 fF/um, junction area CJUNCTIONN 0.95 and CJUNCTIONP 0.85 fF/um2 (SG13G2 process "
                   "specification, sections 2.1, 2.2, 2.16); junction sidewall cjorsti and gate edge "
                   "cjorgat of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp (sg13g2_moslv_parm.lib)")
+
+FLOAT_TIE = 1e12        # ohm, at least
+
+AGREEMENT = 2.0         # hand and ngspice devices within this factor of each other
 
 SIM_POINTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 SIM_FREQUENCY = 100e6
@@ -154,33 +171,48 @@ def read_extracted(path):
                 raise NodeCapsError(f"{path}: {words[0]} has {len(positional) - 2} nodes, not 4")
             nets = [word.lower() for word in positional[1:5]]
             devices.append(Device(positional[0], *nets, positional[5].lower(), parameters, line))
+        elif head.startswith("r"):
+            # signoff ties floating nets to ground through 1e15 ohm; any other resistor is not read
+            try:
+                value = spice_number(words[3]) if len(words) == 4 else None
+            except NetlistError:
+                value = None
+            if value is None or value < FLOAT_TIE:
+                raise NodeCapsError(f"{path}: cannot read {line[:80]!r}")
+        elif head not in (".ends", ".end"):
+            raise NodeCapsError(f"{path}: cannot read {line[:80]!r}")
     if not opened or not wiring or not devices:
         raise NodeCapsError(f"{path}: no subcircuit with wiring capacitors and devices")
     return Extracted(wiring, devices, instances)
 
 
-def instance_nets(text):
-    """Schematic instances of subcircuits in aquit_lo: {instance: {port: net}}, nets lower case."""
-    ports, lines, body = {}, [], None
+def schematic_nets(text, top="aquit_lo"):
+    """Every net of top, lower case, those inside its instances named as the extraction names
+    them: the instance and the inner net joined by an underscore."""
+    cells, body = {}, None
     for line in logical_lines(text):
-        words = line.split()
-        if not words:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
-            body = words[1].lower()
-        elif words[0].lower() == ".ends":
+        if words[0] == ".subckt" and len(words) > 1:
+            body = words[1]
+            cells[body] = {"ports": set(words[2:]), "instances": []}
+        elif words[0] == ".ends":
             body = None
-        elif body == "aquit_lo" and words[0].lower().startswith("x"):
-            lines.append([word.lower() for word in words if "=" not in word])
-    if "aquit_lo" not in ports:
-        raise NodeCapsError("the schematic netlist has no aquit_lo")
-    found = {}
-    for words in lines:
-        cell = words[-1]
-        if cell in ports and len(words) - 2 == len(ports[cell]):
-            found[words[0].upper()] = {"cell": cell, **dict(zip(ports[cell], words[1:-1]))}
-    return found
+        elif body and words[0].startswith("x") and len(words) > 2:
+            cells[body]["instances"].append(words)
+    if top not in cells:
+        raise NodeCapsError(f"the schematic netlist has no {top}")
+
+    def inner(cell, prefix, seen):
+        found = set()
+        for name, *connected, master in cells[cell]["instances"]:
+            found |= {prefix + net for net in connected if net not in cells[cell]["ports"]}
+            if master in cells and master not in seen:
+                found |= inner(master, f"{prefix}{name}_", seen | {master})
+        return found
+
+    return cells[top]["ports"] | inner(top, "", {top})
 
 
 # Magic's .ext
@@ -225,13 +257,13 @@ def read_ext(path, classes):
     try:
         for number, line in enumerate(text.splitlines(), 1):
             words = line.split()
-            if not words:
+            if not words or words[0] in EXT_OTHER:
                 continue
             if words[0] == "scale":
                 unit = float(words[3]) * 10
             elif words[0] == "resistclasses":
                 values = [int(word) for word in words[1:]]
-            elif words[0] == "node":
+            elif words[0] in ("node", "substrate"):
                 name = words[1].strip('"')
                 numbers = [float(word) for word in words[7:]]
                 if values is None or unit is None or len(numbers) != 2 * len(values):
@@ -245,6 +277,8 @@ def read_ext(path, classes):
                     raise ValueError("a cap line takes two nodes and a value")
                 pair = frozenset(word.strip('"') for word in words[1:3])
                 caps[pair] = caps.get(pair, 0.0) + float(words[3])
+            else:
+                raise ValueError(f"no reader for {words[0]} records")
     except (ValueError, IndexError) as error:
         raise NodeCapsError(f"{path}: cannot read line {number}: {error}") from None
     if unit is None or values is None or not nodes or not caps:
@@ -331,11 +365,11 @@ class Connectivity:
                     break
         return net
 
-    def net_at(self, box):
+    def net_at(self, box, layer="Metal2"):
         x1, y1, x2, y2 = box
-        net = self.probe("Metal2", (x1 + x2) // 2, (y1 + y2) // 2)
+        net = self.probe(layer, (x1 + x2) // 2, (y1 + y2) // 2)
         if net is None:
-            raise NodeCapsError(f"no Metal2 net at the track {box}")
+            raise NodeCapsError(f"no {layer} net at {tuple(box)}")
         return net
 
     def shapes(self, net, layer):
@@ -372,6 +406,13 @@ def parallel_runs(first, second, distance=RUN_DISTANCE, between=None):
             continue
         runs.append((length, pair.distance(), pair.first.bbox().center(), pair.second.bbox().center()))
     return sorted(runs, key=lambda run: (-run[0], run[1], run[2].x, run[2].y))
+
+
+def least_space_runs(connectivity, shapes, layer):
+    """Runs of the net's shapes on layer beside any other shape there at the layer's least
+    space; 5 nm above it still counts, for off-grid corners."""
+    others = connectivity.drawn[layer] - shapes[layer]
+    return parallel_runs(shapes[layer], others, LEAST_SPACE[layer] + 5)
 
 
 def largest(values, count):
@@ -482,51 +523,34 @@ def crossings(connectivity, node, other, coefficients):
 
 # where a shape is
 
-class Places:
-    """Names a point of the layout: the channel, a Metal3 drop or the row cell it lies in."""
+def inside(box, x, y):
+    return box[0] <= x <= box[2] and box[1] <= y <= box[3]
 
-    def __init__(self, connectivity, tracks, instances, names):
+
+def distance(box, x, y):
+    return math.hypot(max(box[0] - x, 0, x - box[2]), max(box[1] - y, 0, y - box[3]))
+
+
+class Places:
+    """Names a point of the layout: a channel track, a Metal3 drop, a part of the core or the
+    cell it lies in."""
+
+    def __init__(self, tracks, core):
         boxes = [box for track in tracks.values() for box in track]
         self.channel = (min(box[1] for box in boxes), max(box[3] for box in boxes))
-        # cells from their drawn shapes outside the channel, joined across a guard-ring gap
-        drawn = connectivity.drawn
-        band = db.Region(db.Box(-10 ** 9, self.channel[0], 10 ** 9, self.channel[1]))
-        shapes = (drawn["Activ"] + drawn["NWell"] + drawn["Metal1"] + drawn["Metal3"]) - band
-        self.cells = []
-        for polygon in shapes.sized(JOIN, JOIN).merged().each():
-            box = polygon.bbox()
-            self.cells.append([box.left + JOIN, box.bottom + JOIN, box.right - JOIN, box.top - JOIN, None])
-        self.label_cells(connectivity, instances, names)
-
-    def label_cells(self, connectivity, instances, names):
-        for cell in self.cells:
-            box = db.Box(*cell[:4])
-            gates, diffusions = set(), set()
-            for name, net in names.items():
-                gate = connectivity.shapes(net, "poly") & connectivity.drawn["Activ"]
-                if not gate.interacting(db.Region(box)).is_empty():
-                    gates.add(name)
-                for kind in ("pdiff", "ndiff"):
-                    if not connectivity.shapes(net, kind).interacting(db.Region(box)).is_empty():
-                        diffusions.add(name)
-            best, score = None, 0
-            for instance, ports in instances.items():
-                inputs = {net for port, net in ports.items() if port == "in"}
-                outputs = {net for port, net in ports.items() if port == "out"}
-                if inputs and inputs <= gates:
-                    found = 2 * len(inputs) + len(outputs & diffusions)
-                    if found > score:
-                        best, score = instance, found
-            if best:
-                ports = instances[best]
-                target = f" to {ports['out'].upper()}" if "out" in ports else ""
-                cell[4] = f"{best} ({ports['cell']}, {ports['in'].upper()}{target})"
+        self.core = core["box"]
+        self.areas = core["areas"]
+        self.cells = core["cells"]
 
     def cell_of(self, x, y):
-        for x1, y1, x2, y2, label in self.cells:
-            if x1 <= x <= x2 and y1 <= y <= y2:
-                return label or f"cell at x = {x1 / 1000:.1f} um"
-        return None
+        if inside(self.core, x, y):
+            found = [name for name, box in self.areas if inside(box, x, y)]
+            if found:
+                return found[0]
+            name, _ = min(self.areas, key=lambda area: (distance(area[1], x, y), area[0]))
+            return f"the core beside {name}"
+        found = sorted(name for name, box in self.cells.items() if inside(box, x, y))
+        return found[0] if found else None
 
     def describe(self, layer, net, region, point):
         """A few words on the shape of net on layer at point."""
@@ -534,14 +558,10 @@ class Places:
         shape = next((p for p in region.each() if p.bbox().enlarged(2, 2).contains(point)), None)
         box = shape.bbox() if shape else db.Box(point, point)
         cell = self.cell_of(point.x, point.y)
-        if layer == "Metal3":
-            if box.bottom <= high and box.top >= low:
-                return f"{net} Metal3 drop"
-            return f"{net} Metal3 track in {cell}" if cell else f"{net} Metal3"
+        if layer == "Metal3" and box.bottom <= high and box.top >= low:
+            return f"{net} Metal3 drop"
         if layer == "Metal2" and low <= point.y <= high:
             return f"{net} channel track"
-        if layer == "Metal2":
-            return f"{net} rail in {cell}" if cell else f"{net} Metal2 near the channel"
         return f"{net} {layer} in {cell}" if cell else f"{net} {layer}"
 
 
@@ -621,23 +641,27 @@ def drawn_junction(connectivity, shapes):
 
 def bias_levels(node, devices):
     """Levels of every other net of the node's devices, as just before the node rises: the
-    inputs of its driver low, the outputs it drives high, the stacks' inner nodes at their
-    device's rail, supplies and EN at their levels."""
+    inputs of its driver low, the outputs it drives high, the far side of a pass gate low with
+    the node, the stacks' inner nodes at their device's rail, supplies and EN at their levels."""
     node = node.lower()
     levels = {"vdd": 1.2, "vss": 0.0, "en": 1.2}
+
+    def rail(device):
+        return 1.2 if device.model == "sg13_lv_pmos" else 0.0
+
+    # the outputs that the node drives first, so that the device order does not matter
     for device in devices:
-        rail = 1.2 if device.model == "sg13_lv_pmos" else 0.0
         if device.gate == node:
             for net in (device.drain, device.source):
                 if net != node and net not in levels:
-                    driven = net in RING or net.startswith("nd") or net.startswith("xout")
-                    levels[net] = 1.2 if driven else rail
+                    levels[net] = 1.2 if net in DRIVEN else rail(device)
+    for device in devices:
         if node in (device.drain, device.source) and device.gate != node:
             levels.setdefault(device.gate, 0.0)
             for net in (device.drain, device.source):
                 if net != node:
-                    levels.setdefault(net, rail)
-        levels.setdefault(device.bulk, rail)
+                    levels.setdefault(net, 0.0 if net in DRIVEN else rail(device))
+        levels.setdefault(device.bulk, rail(device))
     levels.pop(node, None)
     return levels
 
@@ -670,6 +694,14 @@ def device_deck(node, devices, level, frequency=SIM_FREQUENCY):
     return "\n".join(lines) + "\n", levels, [device.name for device in mine]
 
 
+def agreement(hand, simulated):
+    """Hand over ngspice, and whether each lies within AGREEMENT of the other."""
+    if not hand > 0 or not simulated > 0:
+        return math.nan, False
+    ratio = hand / simulated
+    return ratio, max(ratio, 1 / ratio) <= AGREEMENT
+
+
 def mean_over(points, values):
     return sum((a + b) / 2 * (y - x) for a, b, x, y in
                zip(values, values[1:], points, points[1:])) / (points[-1] - points[0])
@@ -691,8 +723,96 @@ def simulated_capacitance(node, devices, folder):
             by_device.setdefault(name, []).append(value * 1e15)
         if abs(sum(values[1:]) - values[0]) > 1e-3 * abs(values[0]):
             raise NodeCapsError(f"{node} at {level} V: the devices' currents do not add up to the node's")
+    if not min(totals) > 0:
+        raise NodeCapsError(f"{node}: ngspice gives {min(totals):.4g} fF at some level")
     return {"node": node, "values": totals, "mean": mean_over(SIM_POINTS, totals), "levels": levels,
             "by_device": {name: mean_over(SIM_POINTS, values) for name, values in by_device.items()}}
+
+
+# the core in the block
+
+def read_tracks(path):
+    """Channel tracks {net: [box]}, as --collect writes them."""
+    found = read_json(path, "channel tracks")
+    try:
+        tracks = {net: [tuple(box) for box in boxes] for net, boxes in found.items()}
+    except (AttributeError, TypeError) as error:
+        raise NodeCapsError(f"{path}: cannot read {error!r}") from None
+    for net, boxes in tracks.items():
+        if not boxes or not all(len(box) == 4 and all(isinstance(v, int) for v in box) and box[0] < box[2]
+                                and box[1] < box[3] for box in boxes):
+            raise NodeCapsError(f"{path}: the track of {net} is not a list of boxes of four nm")
+    if not tracks:
+        raise NodeCapsError(f"{path}: no channel tracks")
+    return tracks
+
+
+def read_places(path):
+    """The core's box, the nets that leave it, its marks and areas, and the block's cells, as
+    --collect writes them; boxes as tuples of four nm."""
+    found = read_json(path, "places in the block")
+
+    def box(value):
+        if not isinstance(value, list) or len(value) != 4 or not all(isinstance(v, int) for v in value):
+            raise NodeCapsError(f"{path}: {value!r} is not a box of four nm")
+        if value[2] <= value[0] or value[3] <= value[1]:
+            raise NodeCapsError(f"{path}: {value!r} is an empty box")
+        return tuple(value)
+
+    def mark(layer, value):
+        if layer not in MARK_LAYERS:
+            raise NodeCapsError(f"{path}: a mark on {layer!r}, not on {', '.join(MARK_LAYERS)}")
+        return layer, box(value)
+
+    try:
+        return {"box": box(found["box"]), "leaving": {net.lower() for net in found["leaving"]},
+                "marks": {net: [mark(*item) for item in marks] for net, marks in found["marks"].items()},
+                "areas": [(name, box(b)) for name, b in found["areas"]],
+                "cells": {name: box(b) for name, b in found["cells"].items()}}
+    except NodeCapsError:
+        raise
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise NodeCapsError(f"{path}: cannot read {error!r}") from None
+
+
+def net_region(connectivity, net):
+    region = db.Region()
+    for shapes in connectivity.net_layers(net).values():
+        region += shapes
+    return region
+
+
+def check_core(connectivity, layout_nets, tracks, core, nodes):
+    """Each node is the .ext node of its name at the points of the core where the generator
+    drew it. Those that stay in the core have no channel track and no shape outside it, those
+    that leave have a track, and the nets that leave are the core's ports."""
+    box = db.Region(db.Box(*core["box"]))
+    for node in nodes:
+        lower = node.lower()
+        if not core["marks"].get(node):
+            raise NodeCapsError(f"no mark in the core for {node}")
+        found = layout_nets.get(lower)
+        for layer, mark in core["marks"][node]:
+            net = connectivity.net_at(mark, layer)
+            if found is None or found.cluster_id != net.cluster_id:
+                raise NodeCapsError(f"{node}: the .ext node named {lower} is not the layout net at its "
+                                    f"{layer} mark {mark}")
+        if lower in core["leaving"]:
+            if node not in tracks:
+                raise NodeCapsError(f"no channel track for {node}, which leaves the core")
+        elif node in tracks:
+            raise NodeCapsError(f"{node} has a channel track, but it should stay in the core")
+        elif not (net_region(connectivity, found) - box).is_empty():
+            raise NodeCapsError(f"{node} reaches outside the core")
+
+    leaving = set()
+    for net, found in sorted(layout_nets.items()):
+        region = net_region(connectivity, found)
+        if not (region & box).is_empty() and not (region - box).is_empty():
+            leaving.add(net)
+    if leaving != core["leaving"]:
+        raise NodeCapsError(f"the nets that leave the core are {', '.join(sorted(leaving)) or 'none'}, "
+                            f"not its ports {', '.join(sorted(core['leaving']))}")
 
 
 # the analysis
@@ -745,10 +865,15 @@ def analyse(folder, nodes=NODES, simulate=(), sim_folder=None):
     for name in SOURCES:
         if not (folder / name).is_file():
             raise NodeCapsError(f"{folder / name} is missing; run with --collect first")
-    tracks_path = folder / TRACKS
-    if not tracks_path.is_file():
-        raise NodeCapsError(f"{tracks_path} is missing; run with --collect first")
-    tracks = read_json(tracks_path, "channel tracks")
+    for name in (TRACKS, PLACES):
+        if not (folder / name).is_file():
+            raise NodeCapsError(f"{folder / name} is missing; run with --collect first")
+    tracks = read_tracks(folder / TRACKS)
+    core = read_places(folder / PLACES)
+    known = schematic_nets(read_text(folder / "schematic.spice", "schematic netlist"))
+    for node in nodes:
+        if node.lower() not in known:
+            raise NodeCapsError(f"{node} is no net of aquit_lo's schematic")
 
     extracted = read_extracted(folder / "extracted.spice")
     ext = read_ext(folder / "flat.ext", tech_classes())
@@ -784,22 +909,20 @@ def analyse(folder, nodes=NODES, simulate=(), sim_folder=None):
             layout_nets[net] = found
     for track, boxes in tracks.items():
         found = connectivity.net_at(boxes[0])
-        known = layout_nets.setdefault(track.lower(), found)
-        if known.cluster_id != found.cluster_id:
+        if track.lower() not in layout_nets:
+            raise NodeCapsError(f"no .ext node named {track.lower()} in the layout, for the track of {track}")
+        if layout_nets[track.lower()].cluster_id != found.cluster_id:
             raise NodeCapsError(f"the track of {track} is not the .ext node named {track.lower()}")
-    instances = instance_nets(read_text(folder / "schematic.spice", "schematic netlist"))
-    named = {net: found for net, found in layout_nets.items()
-             if net in RING or net.startswith("nd") or net == "xout_a"}
-    places = Places(connectivity, tracks, instances, named)
+    check_core(connectivity, layout_nets, tracks, core, nodes)
+    places = Places(tracks, core)
+
     results = []
     for node in nodes:
         lower = node.lower()
-        if node not in tracks:
-            raise NodeCapsError(f"no channel track for {node}")
-        net = connectivity.net_at(tracks[node][0])
-        if layout_nets.get(lower) is None or layout_nets[lower].cluster_id != net.cluster_id:
-            raise NodeCapsError(f"{node}: the .ext node named {lower} is not the layout net of its track")
-        record = next(r for r in ext.nodes.values() if names.get(r.name) == lower)
+        net = layout_nets[lower]
+        record = next((r for r in ext.nodes.values() if names.get(r.name) == lower), None)
+        if record is None:
+            raise NodeCapsError(f"{node}: no node record in Magic's .ext")
         shapes = connectivity.net_layers(net)
         for layer in ("Metal1", "Metal2", "Metal3"):
             area, perimeter = record.classes[ext.classes.index(layer)]
@@ -809,15 +932,11 @@ def analyse(folder, nodes=NODES, simulate=(), sim_folder=None):
 
         by_net, groups = neighbour_split(node, extracted.wiring)
         wiring = sum(by_net.values())
-        least_m2 = 0.0
-        other_m2 = connectivity.drawn["Metal2"] - shapes["Metal2"]
-        for length, *_ in parallel_runs(shapes["Metal2"], other_m2, LEAST_SPACE["Metal2"] + 5):
-            least_m2 += um(length)
+        least_m2 = sum(um(run[0]) for run in least_space_runs(connectivity, shapes, "Metal2"))
         magic_least = least_m2 * coupled["magic_af_per_um"] / 1000
         rescaled = wiring - magic_least * (1 - ratio)
         least_m3 = least_m3_magic = 0.0
-        other_m3 = connectivity.drawn["Metal3"] - shapes["Metal3"]
-        for length, spacing, *_ in parallel_runs(shapes["Metal3"], other_m3, LEAST_SPACE["Metal3"] + 5):
+        for length, spacing, *_ in least_space_runs(connectivity, shapes, "Metal3"):
             least_m3 += um(length)
             least_m3_magic += sidewall_af(coefficients, "Metal3", length, spacing) / 1000
 
@@ -862,7 +981,8 @@ def analyse(folder, nodes=NODES, simulate=(), sim_folder=None):
         if result.name.upper() in {node.upper() for node in simulate}:
             result.simulated = simulated_capacitance(result.name, extracted.devices,
                                                      sim_folder or folder.parent / "sim")
-    return results, {"ratio": ratio, "coupled": coupled, "coefficients": coefficients}
+    return results, {"ratio": ratio, "coupled": coupled, "coefficients": coefficients,
+                     "leaving": core["leaving"]}
 
 
 # output
@@ -884,6 +1004,9 @@ def printed(results, context):
             for level, value in zip(SIM_POINTS, r.simulated["values"]):
                 lines.append(f"{n}.devices.ngspice_at_{int(level * 1000)}mV = {value:.3f}")
             lines.append(f"{n}.devices.ngspice_mean = {r.simulated['mean']:.3f}")
+            ratio, within = agreement(devices.total, r.simulated["mean"])
+            lines.append(f"{n}.devices.hand_over_ngspice = {ratio:.3f}")
+            lines.append(f"{n}.devices.within_factor = {int(within)}")
         for label, _ in GROUPS:
             lines.append(f"{n}.wiring.{key(label)} = {r.neighbours[label]:.3f}")
         lines.append(f"{n}.wiring.substrate_record = {r.substrate:.3f}")
@@ -919,19 +1042,40 @@ def table(rows, header):
 def report(results, context, inputs, run_name):
     f = "{:.2f}".format
     sim = {r.name: r.simulated for r in results if r.simulated}
-    parts = [f"# Ring node capacitance by part ({run_name})", "",
+    parts = [f"# Core node capacitance by part ({run_name})", "",
              "All figures in fF. Wiring is Magic's, from signoff's extraction of aquit_lo, unless marked "
              "as an estimate. Device figures are by hand from the extracted sizes, and by ngspice where "
-             "a node was simulated.", ""]
+             "a node was simulated. XOUT_A, XOUT_AL and XOUT_AB are the splitter's A, AL and AB.", ""]
+
+    parts += ["## Checks", "",
+              "These held, or there would be no report:", "",
+              "- Every Cw on a node is the sum of Magic's cap lines on its pair, with the node record's "
+              "substrate figure on the VSS pair.",
+              "- Each channel track is the layout net of the .ext node of its name.",
+              "- Each node is a net of the schematic, and the layout net of its .ext node at every riser "
+              "that the core's generator drew for it.",
+              f"- {', '.join(r.name for r in results if r.name.lower() not in context['leaving'])} have "
+              "no channel track and no shape outside the core. "
+              f"{', '.join(r.name for r in results if r.name.lower() in context['leaving']) or 'None'} "
+              "leave it with a track.",
+              f"- The nets with shapes both in and outside the core are its ports, "
+              f"{', '.join(sorted(net.upper() for net in context['leaving']))}.",
+              "- The Metal1, Metal2 and Metal3 areas of each node in the layout are those of its Magic "
+              "node record, within 0.1 %.", ""]
 
     rows = []
     for r in results:
         d = r.devices
-        rows.append([r.name, f(d.gate), f(d.overlap), f(d.junction), f(d.total), f(d.artifact),
-                     f(sim[r.name]["mean"]) if r.name in sim else "not run"])
+        row = [r.name, f(d.gate), f(d.overlap), f(d.junction), f(d.total), f(d.artifact)]
+        if r.name in sim:
+            ratio, within = agreement(d.total, sim[r.name]["mean"])
+            row += [f(sim[r.name]["mean"]), f"{ratio:.2f}, {'within' if within else 'outside'} {AGREEMENT:g}"]
+        else:
+            row += ["not run", "not run"]
+        rows.append(row)
     parts += ["## Devices", "", table(rows, ["node", "gates, hand", "overlaps, hand", "junctions, hand",
                                              "devices, hand", "of which extraction artifact",
-                                             "devices, ngspice mean 0 to 1.2 V"]), ""]
+                                             "devices, ngspice mean 0 to 1.2 V", "hand over ngspice"]), ""]
 
     rows = [[r.name] + [f(r.neighbours[label]) for label, _ in GROUPS] + [f(r.wiring), f(r.rescaled)]
             for r in results]
@@ -1013,13 +1157,37 @@ def report(results, context, inputs, run_name):
 
 def digests(folder):
     found = {}
-    for name in list(SOURCES) + [TRACKS]:
+    for name in list(SOURCES) + [TRACKS, PLACES]:
         found[name] = hashlib.sha256((pathlib.Path(folder) / name).read_bytes()).hexdigest()
     return found
 
 
+def differing_layers(canvas, path):
+    """Layers on which the GDS at path differs from the drawing on canvas."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise NodeCapsError(f"cannot read layout {path}: {error}") from None
+    cell = layout.cell(canvas.name)
+    if cell is None:
+        raise NodeCapsError(f"{path}: no cell {canvas.name}")
+
+    def regions(source, top):
+        found = {}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            found[(info.layer, info.datatype)] = db.Region(top.begin_shapes_rec(index))
+        return found
+
+    theirs, ours = regions(layout, cell), regions(canvas.layout, canvas.cell)
+    return sorted(layer for layer in set(theirs) | set(ours)
+                  if not (theirs.get(layer, db.Region()) ^ ours.get(layer, db.Region())).is_empty())
+
+
 def collect(folder):
-    """Copy the inputs into folder, so that a later signoff run cannot change them under us."""
+    """Copy the inputs into folder, so that a later signoff run cannot change them under us, and
+    write where the channel tracks, the core and its parts lie in the block."""
     from aquit import lo
 
     folder = pathlib.Path(folder)
@@ -1029,11 +1197,34 @@ def collect(folder):
         if not path.is_file():
             raise NodeCapsError(f"{path} is missing")
         shutil.copy(path, folder / name)
-    tracks = {net: [list(box) for box in boxes] for net, boxes in lo.lo().rails.items()}
+
+    # the places come from drawing the block again, so it must be the copied GDS
+    top = lo.lo()
+    differ = differing_layers(top, folder / "aquit_lo.gds")
+    if differ:
+        raise NodeCapsError(f"aquit_lo drawn now differs from {SOURCES['aquit_lo.gds']} on layers "
+                            + ", ".join(f"{layer}/{datatype}" for layer, datatype in differ))
+    tracks = {net: [list(box) for box in boxes] for net, boxes in top.rails.items()}
     (folder / TRACKS).write_text(json.dumps(tracks, indent=1) + "\n")
+
+    placed = top.placed[CORE]
+
+    def moved(box):
+        return [box[0] + placed.x, box[1] + placed.y, box[2] + placed.x, box[3] + placed.y]
+
+    places = {"box": list(placed.bbox()), "leaving": sorted(set(placed.nets.values())),
+              "marks": {CORE_NETS.get(net, net): [[layer, moved(box)] for layer, box in marks]
+                        for net, marks in placed.canvas.marks.items()},
+              "areas": [[name, moved(box)] for name, box in placed.canvas.areas],
+              "cells": {name: list(other.bbox()) for name, other in top.placed.items()}}
+    (folder / PLACES).write_text(json.dumps(places, indent=1) + "\n")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    (folder / "collected.json").write_text(json.dumps({"commit": commit, "sha256": digests(folder)}, indent=1) + "\n")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.split("\n")
+    (folder / "collected.json").write_text(json.dumps(
+        {"commit": commit, "changed": [line[3:] for line in changed if line.strip()],
+         "sha256": digests(folder)}, indent=1) + "\n")
 
 
 def main(argv=None):
