@@ -87,16 +87,20 @@ def lo_out(kit="ihp-sg13g2", l=0.13):
         for stage in stages:
             source, drain, width = stage[0], stage[1], stage[index]
             group.row(device, width, l, [rail, drain, rail], [source, source], rail)
+        # the gate's dummies have every terminal on A, so LVS drops them as the schematic has none
         group.row(device, gate_n if rail == "VSS" else gate_p, l, ["A", "AB", "A"],
-                  [gate_net, gate_net], rail)
+                  [gate_net, gate_net], "A")
     return block.finish(["IN", "LO", "LOB", "VDD", "VSS"])
 
 
 def lo_inv(kit="ihp-sg13g2", wn=0.52, wp=1.16, l=0.13):
-    """I1, whose threshold meets the ring's swing."""
-    return inverter_pair("aquit_lo_inv", dict(w=wn, l=l, regions=["VSS", "OUT"], gates=["IN"]),
-                         dict(w=wp, l=l, regions=["VDD", "OUT"], gates=["IN"]),
-                         ["IN", "OUT", "VDD", "VSS"], kit)
+    """I1, whose threshold meets the ring's swing.
+
+    The dummy beside OUT has its gate on OUT as well, so LVS drops it as the schematic has none."""
+    block = Block("aquit_lo_inv", kit)
+    block.add("sg13_lv_nmos", wn, l, ["VSS", "OUT"], ["IN"], ("VSS", "OUT"), "sub", "VSS")
+    block.add("sg13_lv_pmos", wp, l, ["VDD", "OUT"], ["IN"], ("VDD", "OUT"), "nwell", "VDD")
+    return block.finish(["IN", "OUT", "VDD", "VSS"])
 
 
 def lo_buf(kit="ihp-sg13g2", wn=0.5, wp=1.0, l=0.13):

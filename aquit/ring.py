@@ -1,5 +1,5 @@
-"""The core of aquit_lo: X1 to X3, I1, the dummy loads and the phase splitter in one p+ and one
-n-well ring."""
+"""The core of aquit_lo: X1 to X3, I1, the loads on N1 and N2 and the phase splitter in one p+
+and one n-well ring."""
 
 from dataclasses import dataclass, field
 
@@ -265,8 +265,8 @@ def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(
     def load_strip(width):
         return [Gate("IN", width, "bar")], ["RAIL", "RAIL"]
 
-    def inverter_strip(width, dummy):
-        return [Gate("IN", width, "bar"), Gate(dummy, width, "rail")], ["RAIL", "OUT", "OUT"]
+    def inverter_strip(width):
+        return [Gate("IN", width, "bar")], ["RAIL", "OUT"]
 
     # PMOS row first: it holds the pull-up as well, so X1 is placed from its right edge
     p_strips = {}
@@ -295,25 +295,23 @@ def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(
         start = n_strips["XD1"].right + GAP
     n_strips["X1"] = n_row.strip("X1", start, gates, regions)
     start = max(n_strips["X1"].right, p_strips["X1"].right) + GAP
-    for row, strips, width, dummy in ((n_row, n_strips, inv_n, "VSS"), (p_row, p_strips, inv_p, "VDD")):
-        strips["XI1"] = row.strip("XI1", start, *inverter_strip(width, dummy))
+    for row, strips, width in ((n_row, n_strips, inv_n), (p_row, p_strips, inv_p)):
+        strips["XI1"] = row.strip("XI1", start, *inverter_strip(width))
 
     # the tracks cross both rows between I1 and the splitter, on Metal3 only
     track_x0 = max(n_strips["XI1"].right, p_strips["XI1"].right) + GAP + WIRE // 2
     tracks = {"EN": track_x0, "VBP": track_x0 + PITCH, "VDD": track_x0 + 2 * PITCH}
 
     # the splitter: inverters with both fingers on one bar, the gate's fingers on level 1,
-    # tied to VDD in the NMOS row and to VSS in the PMOS row, between two dummies tied off to
-    # the row's rail, as xschem/aquit_lo_out.sch has them
-    ties = {"sg13_lv_nmos": ("VDD", "VSS"), "sg13_lv_pmos": ("VSS", "VDD")}
+    # tied to VDD in the NMOS row and to VSS in the PMOS row
+    ties = {"sg13_lv_nmos": "VDD", "sg13_lv_pmos": "VSS"}
     x = tracks["VDD"] + WIRE // 2 + GAP
     for label, _, _, chain_n, chain_p in chain:
         for row, strips, width in ((n_row, n_strips, chain_n), (p_row, p_strips, chain_p)):
             w = tech.to_nm(width)
             if label == "TG":
-                on, off = ties[row.device]
-                gates = [Gate(off, w, "rail")] + [Gate(on, w, "level1")] * 2 + [Gate(off, w, "rail")]
-                regions = ["A", "A", "AB", "A", "A"]
+                gates = [Gate(ties[row.device], w, "level1")] * 2
+                regions = ["A", "AB", "A"]
             else:
                 gates = [Gate("IN", w, "bar")] * 2
                 regions = ["RAIL", "OUT", "RAIL"]
@@ -344,7 +342,7 @@ def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(
         for source, target in (("X2", "X3"), ("X1", "X2")):
             row.line(contacts[target] - HEAD // 2, strips[source].column("OUT") + STRIP // 2)
 
-    # load outputs joined across each load; supplies, bias and dummy gates on the far side
+    # I1's output joined on the inner side; supplies and bias on the far side
     outputs = {}
     for row, strips in rows:
         outputs.setdefault("XI1", []).append(row.join(strips["XI1"], "OUT"))
@@ -363,18 +361,18 @@ def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(
                 row.bar(placed.fingers("IN"), placed.columns[0])
             row.stub(placed, 1)
         gate = strips["TG"]
+        row.stub(gate, 0)
         row.stub(gate, 1)
-        row.stub(gate, 2)
         u = max(g.w for g in gate.gates) + 250
-        for index in (0, 1, 3, 4):
+        for index in (0, 2):
             column = gate.columns[index]
             row.box("Metal1", column - STRIP // 2, gate.spans[index][1] - 10, column + STRIP // 2, u + STRIP)
-        row.box("Metal1", gate.columns[0] - STRIP // 2, u, gate.columns[4] + STRIP // 2, u + STRIP)
+        row.box("Metal1", gate.columns[0] - STRIP // 2, u, gate.columns[2] + STRIP // 2, u + STRIP)
         # A1 from I1's output, then A, AL and AB each to the next inverter's bar
         x = outputs["XI1"][0][0] if row is n_row else outputs["XI1"][1][0]
         row.box("Metal1", x - STRIP // 2, -LINE[1], x + STRIP // 2, -190)
         for source, column, target in ((x, None, "I1B"), ("I1B", 1, "I2A"), ("I2A", 1, "I2"),
-                                       ("TG", 2, "I3")):
+                                       ("TG", 1, "I3")):
             start = source if column is None else strips[source].columns[column]
             row.line(start - STRIP // 2, strips[target].columns[0] + HEAD // 2)
 
@@ -397,8 +395,8 @@ def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(
                    p_row.y(u_p) + WIRE // 2)
     # splitter risers: every output, and A once more at the gate's left column
     chain_risers = {label: n_strips[label].columns[1] for label in splitter}
-    chain_risers["TG"] = n_strips["TG"].columns[2]
-    chain_risers["TG_A"] = n_strips["TG"].columns[1]
+    chain_risers["TG"] = n_strips["TG"].columns[1]
+    chain_risers["TG_A"] = n_strips["TG"].columns[0]
     for x in chain_risers.values():
         for row, _ in rows:
             row.landing(x)

@@ -40,28 +40,3 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l6 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 60 -100 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {dummy beside OUT; the one beside the rail has every pin on the rail} 160 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MND
-l=0.13u
-w=0.52u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l9 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l10 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MPD
-l=0.13u
-w=1.16u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l13 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l14 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l16 sig_type=std_logic lab=VDD}

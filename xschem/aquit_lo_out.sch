@@ -500,54 +500,6 @@ C {devices/lab_pin.sym} 1370 -200 0 1 {name=l109 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1370 -100 0 1 {name=l110 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 1310 -150 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1410 -150 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNTGD1
-l=0.13u
-w=0.7u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 350 0 1 {name=l113 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1220 450 0 1 {name=l114 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1160 400 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 400 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MPTGD1
-l=0.13u
-w=0.9u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -450 0 1 {name=l117 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1220 -350 0 1 {name=l118 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1160 -400 0 0 {name=l119 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1260 -400 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 400 0 0 {name=MNTGD2
-l=0.13u
-w=0.7u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1370 350 0 1 {name=l121 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1370 450 0 1 {name=l122 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1310 400 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1410 400 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -400 0 0 {name=MPTGD2
-l=0.13u
-w=0.9u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1370 -450 0 1 {name=l125 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1370 -350 0 1 {name=l126 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1310 -400 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1410 -400 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=MN31
 l=0.13u
 w=1.3u
@@ -649,4 +601,4 @@ C {devices/opin.sym} -400 -60 0 0 {name=p2 lab=LO}
 C {devices/opin.sym} -400 -20 0 0 {name=p3 lab=LOB}
 C {devices/iopin.sym} -400 20 0 1 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 60 0 1 {name=p5 lab=VSS}
-T {output chain: I1B drives node A; I2A and I2 give LOB, the always-on gate TG and I3 give LO; two fingers a side, dummy gates at the array ends} -400 -560 0 0 0.4 0.4 {}
+T {output chain: I1B drives node A; I2A and I2 give LOB, the always-on gate TG and I3 give LO; two fingers a side; the inverters' dummy gates sit on their rails, and the gate has none, since a dummy with both sides on A would load it} -400 -560 0 0 0.4 0.4 {}
