@@ -116,22 +116,6 @@ N 1370 -180 1370 -200 {lab=A}
 N 1370 -120 1370 -100 {lab=AB}
 N 1330 -150 1310 -150 {lab=VSS}
 N 1370 -150 1410 -150 {lab=VDD}
-N 1220 370 1220 350 {lab=A}
-N 1220 430 1220 450 {lab=A}
-N 1180 400 1160 400 {lab=VSS}
-N 1220 400 1260 400 {lab=VSS}
-N 1220 -430 1220 -450 {lab=A}
-N 1220 -370 1220 -350 {lab=A}
-N 1180 -400 1160 -400 {lab=VDD}
-N 1220 -400 1260 -400 {lab=VDD}
-N 1370 370 1370 350 {lab=A}
-N 1370 430 1370 450 {lab=A}
-N 1330 400 1310 400 {lab=VSS}
-N 1370 400 1410 400 {lab=VSS}
-N 1370 -430 1370 -450 {lab=A}
-N 1370 -370 1370 -350 {lab=A}
-N 1330 -400 1310 -400 {lab=VDD}
-N 1370 -400 1410 -400 {lab=VDD}
 N 1620 120 1620 100 {lab=LO}
 N 1620 180 1620 200 {lab=VSS}
 N 1580 150 1560 150 {lab=AB}
