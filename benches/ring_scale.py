@@ -33,6 +33,8 @@ CANDIDATES = {
     "core": (1.0, 1.0),
     "all_1.1": (1.1, 1.1),
     "sources_1.1_switches_1.25": (1.1, 1.25),
+    "drawn": (1.0, 1.0),
+    "drawn_0.955": (1.05 / 1.1, 1.05 / 1.1),
 }
 # scales apply to the sizes drawn now; rounds before 2026-12-23 scaled (2.0, 0.5) and (4.0, 1.0)
 BASE_N = inspect.signature(ring_core_cell).parameters["wn"].default

@@ -537,8 +537,7 @@ reviewer who had no part in the run reproduced it, calibrated Magic on small str
 solved the kit's layer stack for two coupled lines and changed the order of work: the block
 is laid out whole first, and the ring is resized on its extraction (AQUIT architecture,
 section Ring speed with its own wiring). The rows below are the ones that this step covers;
-R6-2's comparison of two extractors and R6-4's analysis of range against current come with
-our own extraction and the ring's redraw.
+R6-2's comparison of two extractors comes with our own extraction.
 
 .. list-table:: Findings of the review of the ring's wiring
    :header-rows: 1
@@ -584,6 +583,23 @@ our own extraction and the ring's redraw.
        capacitance by part from that extraction (``benches/node_caps.py``).
      - Met: aquit_lo passes DRC and LVS, and each ring node carries 21.5 to 24.1 fF of Magic's
        wiring on the whole block (runs lo-extracted-2026-12-22 and node-caps-2026-12-22).
+   * - R6-4
+     - high
+     - With 4 fF of wiring a node and the ring 1.5 times wider, a stand-in reached 2.796 GHz at
+       ss_hot code 255 but 2.38 GHz at ff_cold code 0, with about 136 uA in the ring at
+       2.36 GHz by hand, which takes the budget to about 421 uA before the chain's wiring.
+     - The analysis of range against current is made in the ring step, on the extracted block,
+       before any more chain work, and the wiring target follows from the current budget.
+     - ``benches/ring_scale.py`` builds each resized ring as a block of its own, checks it and
+       extracts it, and ``benches/ring_core.py`` gives f at the two range conditions and the
+       current by part at the tt code for 2.36 GHz (runs ring-core-2026-12-22 and
+       ring-core-2026-12-23). The analysis is in the oscillator notes, section Range against
+       current.
+     - Met: the ring core carries 2.8 to 3.5 fF of Magic's wiring a node, and the least ring
+       current that meets both range conditions among the candidates is 101.9 uA at tt code
+       54 (2.364 GHz). With the plan's lines for the rest the block would draw 387 uA. The
+       drawn block draws 564.4 uA, and the supply_current row stays open on the chain's share
+       (R7-4).
    * - R6-5
      - high
      - A ring sized for its wiring would run at 3.5 GHz at ff_cold code 0 on the bare
@@ -597,3 +613,145 @@ our own extraction and the ring's redraw.
 
 A row changes its status only when the test or run it names exists and passes, and the
 row then names the run that made each of its figures.
+
+
+Review of the ring core (R7)
+----------------------------
+
+The ring's redraw changed the ring's loads and the mirror ratio, so it had a review of its
+own. Against the plan, the loads on N1 and N2 became gates that do not switch, and the ring
+stages were widened by 1.1 with the master diodes left as they were, which raises the mirror
+ratio by 1.1. The splitter moved into the ring core, and I1, I1B, the gate and I3 were widened
+until LO kept its swing at ss_hot code 255. One reviewer who had no part in the change read
+the requirements, the plan, the earlier rounds, the candidates and the changed files. They
+ran 49 transients and 14 operating points on copies of the merged extraction of 820eda5, in
+15.4 CPU-minutes, hunting the three kinds of failure. No limit was eased. The figures in the
+table are from the review's own decks unless a run is named.
+
+.. list-table:: Findings of the review of the ring core
+   :header-rows: 1
+   :widths: 6 8 30 30 26 12
+
+   * - id
+     - severity
+     - failing case
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R7-1
+     - high
+     - The LO-to-LOB skew is 13.5 to 37.0 ps at every corner and code run, and 43.0 ps at
+       1.14 V at ss_hot code 255. LOB always lags: from A's rising edge the gate takes 19.5 to
+       29.8 ps to AB, and I2A 43.2 to 67.9 ps to AL. The change widened the gate and I3 and
+       left I2A (0.365 / 1.0 um) and I2 as they were.
+     - Size the LOB branch, I2A first, or the gate, so that the branches match at the five
+       corners and at 1.14 V, judged on skew as well as swing. This is chain work, and it
+       follows the range analysis.
+     - The tune bench's skew row on the extracted block.
+     - Open: 37.1 ps at ss_hot (run ring-core-2026-12-23), in signoff/pending.
+   * - R7-2
+     - high
+     - The duty rows fail nominally: LO 41.53 % and LOB 57.34 % at ff_cold code 0. N3 is high
+       for 52.1 to 55.5 % of the period at every point, so the ring is not centred, and I1
+       moves A1 by a further -6.0 to +5.2 points, so A1 follows the code.
+     - Re-centre the ring's top-to-bottom strength so that N3 sits at 50 % at mid-code, then
+       run the first-stage study of the plan on this block before the chain is sized again.
+     - The first-stage study, then the tune bench's duty rows.
+     - Open: duty_lo_low and duty_lob_high stand in signoff/pending (run ring-core-2026-12-23).
+   * - R7-3
+     - high
+     - Under mismatch, at ss_hot code 255, one sample gave LO 58.68 %, LOB 34.99 % and 38.8 ps
+       of skew, with LOB reaching only 1.08 V. Three ff_cold code 0 samples gave LO 39.36 to
+       44.68 % and LOB up to 59.54 %.
+     - Size I2A and I2 for ss_hot code 255 under mismatch with R7-1, and build the duty bench
+       before the chain is accepted.
+     - The duty bench over 10 samples at ss_hot and ff_cold, codes 0 and 255.
+     - Open: the duty bench is not built; duty_mc_low, duty_mc_high and skew_mc stand in
+       signoff/pending.
+   * - R7-4
+     - high
+     - 566.1 uA from VDD at tt code 54 against the 400 uA row. Short-circuit current is below
+       2 uA in every inverter, so the excess is switched capacitance: I1 charges 15.3 fF on
+       A1, I1B 38.1 fF on A and through the gate on AB, I2A 12.5 fF on AL, and I2 and I3 8.3
+       and 9.8 fF beyond their 30 fF loads. Beside the 170 uA of the loads, 73 uA would be
+       left for the whole chain, which takes 239 uA.
+     - The analysis of range against current is made on the extracted block by part, and it
+       says whether 400 uA can stand, before more sizing.
+     - The power bench and ``benches/ring_core.py`` on the extracted block (run
+       ring-core-2026-12-23); the oscillator notes, section Range against current.
+     - Analysis in. The row stays open: 564.4 uA at tt code 53.
+   * - R7-5
+     - medium
+     - The starving sources leave saturation. With one stage output held at 0.6 V, X3's
+       PMOS source has Vds - Vdsat of -8 mV at ff_cold code 0, -88 mV at tt code 54 and
+       -218 mV at ss_hot code 255, and X2's NMOS source -160 mV at ss_hot code 255. So the
+       top of the range is limited by the switches, and f follows VDD: 2.30 GHz/V at tt code
+       54 against the 1.0 GHz/V stretch row. The headroom bench leaves the starving sources
+       out.
+     - Lower the sources' overdrive (wider masters with wider sources at the same ratio) and
+       widen the PMOS switches until each starving source keeps 50 mV at mid-swing, traded
+       against range.
+     - The headroom bench with the six starving sources and a stage output held at VDD/2;
+       the pushing bench.
+     - Open: pushing 2.285 GHz/V at tt (run ring-core-2026-12-23). The headroom bench does
+       not judge the starving sources yet, a listed miss.
+   * - R7-6
+     - medium
+     - The step from code 0 to 1 at ff_cold is 9.0 MHz and from 1 to 2 9.2 MHz, against the
+       plan's 8.0 MHz, 0.8 MHz under the row. Raising the ratio by 1.1 raised the current per
+       code and the step with it.
+     - Choose base and unit on the extracted block so that the step stays at or below 8 MHz
+       with both range conditions met, or record the plan's condition as unmet with its
+       figures.
+     - The tune bench's step row and carry_step_mc.
+     - Unmet plan condition, recorded: 9.40 MHz at sf, carry_step_mc 9.78 MHz at ff_cold
+       sample 2 (run ring-core-2026-12-23); the rows hold.
+   * - R7-7
+     - medium
+     - The ff trim code is now low. At ff with bcs resistors and 10.2 uA at 27 C the code for
+       2.358 GHz is about 22, and five samples at code 21 spread 2.1452 to 2.4251 GHz, near
+       15 codes rms, so about one sample in five falls below code 8. The tt code is 53 to 54,
+       where the plan asks for 74 or more.
+     - Draw the masters with more fingers at the same length, and re-centre so that the
+       nominal ff code leaves room for the spread.
+     - drift_mc at ff_cold with each sample's code.
+     - Open: see the oscillator notes, section Range against current, for the codes of run
+       ring-core-2026-12-23.
+   * - R7-8
+     - medium
+     - With the MSB tap halved, f at ss_hot code 255 is 2.5504 GHz, 0.4 MHz above the row. The
+       drop of 106.3 MHz is smaller than the range_high margin, so the fault
+       msb_starving_halved would escape range_high.
+     - The design is not weakened for the fault. The escape is listed, and the carry_monotonic
+       entry must catch the same patch.
+     - The msb_starving_halved entries under signoff.
+     - Open: the faults are not built (unbuilt rows in signoff/pending).
+   * - R7-9
+     - medium
+     - At 2 to 3.7 GHz every tune, carry and drift transient runs at the benches' 10 ps floor.
+       At about 9 CPU-seconds a transient the lo benches come to 90 to 100 CPU-minutes
+       against lo's 50.
+     - Measure lo on two cores before more benches are added, and take cuts that drop no
+       sample or row.
+     - CPU-minutes of lo in a CI run.
+     - See the oscillator notes, section CPU budget (run ring-core-2026-12-23).
+   * - R7-10
+     - low
+     - Magic gives the dummy on node A, whose drain and source are both A, a source area of
+       5.03 um2, and I1's dummy on A1 2.7 um2. With both set to their own diffusion the
+       current at tt code 54 falls from 566.1 to 550.7 uA.
+     - I1 and the gate are drawn without dummies on a signal net (616ce79), so neither device
+       exists.
+     - ``make extracted`` lists every device whose source or drain area is its net's metal.
+     - Met: neither node is in the list (run ring-core-2026-12-23).
+
+Checked with no fault in that review: the loads that do not switch move the ring nodes' duty
+by at most 0.56 points against inverters with floating outputs and gain 59 MHz at tt code 54
+and 70 MHz at ss_hot code 255; with EN low the ring holds a defined state and starts from it,
+within 1 % after about 1.3 ns; short-circuit current is below 2 uA in I1 and every splitter
+stage; LO and LOB swing beyond 10 and 90 % of VDD at every point run, 1.14 V included; the
+drift with the code held from 27 C stays inside the window at tt, ff and ss; and the masters'
+operating point did not change, so the headroom bench's figures carry over (by reasoning).
+Not examined: jitter, drift under mismatch, sf and fs drift, the crossing corners, carry
+steps under mismatch, a full 10-sample duty draw, power-up settling, the full sweep, the
+layout itself, and the range cost of the wider I1 and splitter on its own.

@@ -539,27 +539,25 @@ above the channel, each in its own p+ and n-well rings:
    * - aquit_lo_rb
      - RB, rppd 0.5 x 70.8 um, in a p+ ring
    * - aquit_lo_ring
-     - the ring core: the three stages, I1 and the dummy loads XD1 and XD2, every NMOS in one
-       p+ ring and every PMOS in one n-well ring
-   * - aquit_lo_out
-     - the phase splitter, NMOS rows in one p+ ring and PMOS rows in one n-well ring
+     - the core: the three stages, I1, the loads XD1 and XD2 and the phase splitter, every
+       NMOS in one p+ ring and every PMOS in one n-well ring
 
 Every cell brings its nets out on Metal2 rails. A Metal3 drop lands on one rail of each net
 of a cell (the lowest in the row, the highest in the DAC) and runs to that net's Metal2 track
 in the channel. A drop keeps a pitch clear of the cell's own Metal3 below the rail it lands
 on. Tracks are packed from the left edge, so nets whose spans do not overlap share a track.
-I1's output A1 keeps a free track on each side and a 1 um drop pitch. VDD and VSS have tracks
+VDD and VSS have tracks
 four pitches wide, with Mn.e's space to their neighbours. The ports are labelled on Metal2 at
 the left end of their tracks.
 
 Ring core
 ~~~~~~~~~
 
-The ring nodes never leave aquit_lo_ring (``aquit/ring.py``), which is drawn for the least
-wiring on them. The NMOS strips hang from the top edge of their row and the PMOS strips stand
-on the bottom edge of theirs, so that the switches, the outputs and the loads' gates lie on the
-two edges that face each other across the rings. Starving sources, supplies, bias and EN are
-taken off the far edges:
+The ring nodes, I1's output A1 and the splitter's inner nodes never leave aquit_lo_ring
+(``aquit/ring.py``), which is drawn for the least wiring on them. The NMOS strips hang from
+the top edge of their row and the PMOS strips stand on the bottom edge of theirs, so that the
+switches, the outputs and the loads' gates lie on the two edges that face each other across
+the rings. Starving sources, supplies, bias and EN are taken off the far edges:
 
 - Each stage's two switches and the next load's gate are joined by a poly bar just beyond the
   strip, contacted between the stage and the load. The bias gates have their heads on the far
@@ -568,13 +566,23 @@ taken off the far edges:
   next stage's bar contact. The lines lie 0.3 um beyond the bars, so they cross an input bar
   only at the output column, and 0.5 um inside the rings.
 - One Metal2 riser a node joins the NMOS and PMOS sides across the two rings, at least 1.5 um
-  from any other riser. N3 runs from X3 at the left end to X1 and I1 at the right end on Metal3
-  in the middle of the 1.8 um gap between the rings, with a riser at each end.
+  from any other riser. N3 runs from X3 at the left end to X1 and I1 on Metal3 in the middle
+  of the 1.8 um gap between the rings, with a riser at each end.
 - The VSS and VDD regions have Metal1 columns to a Metal2 rail over the far part of the strips,
   about 1 um from the narrow switches, landing on the ring's side arms.
-- The loads' outputs (ND1, ND2, A1) are joined over their two regions and cross on a riser of
-  their own. A1, VBP, VDD and EN come down Metal3 tracks at the cell's right edge to rails
-  below the p+ ring, where the drops land; VBN, EN and VSS are taken from their rails inside.
+- The loads XD1 and XD2 are one gate a side with drain and source on the rail
+  (aquit_lo_load), so they load N1 and N2 with about I1's gate and do not switch. I1 is an
+  inverter whose output A1 runs on Metal1 lines to the splitter's first bar.
+- EN, VBP and VDD come down Metal3 tracks between I1 and the splitter to rails below the p+
+  ring, where the drops land. VBN, EN and VSS are taken from their rails inside.
+- The splitter follows the tracks in the order I1B, I2A, I2, the gate TG, I3. Each inverter's
+  two fingers share one bar, contacted at its left column and fed by a line from the stage
+  before. A crosses from I1B to the gate on Metal3 in the gap, as N3 does. The gate's fingers
+  take VDD (NMOS) and VSS (PMOS) from rails of their own beyond the far edges, and its two
+  dummies, which the schematic has, are tied off to the row's rail.
+- LO and LOB leave their risers on Metal3 down to two Metal2 rails that lie end to end below
+  the p+ ring, so that the two outputs never run side by side. Beside each other over 9 um
+  they took 5.0 fF of coupling, which counts double since they swing in opposite senses.
 
 .. list-table:: Strips of aquit_lo_ring, left to right (widths in um, switches beside the output)
    :header-rows: 1
@@ -582,26 +590,26 @@ taken off the far edges:
    * - row
      - strips
    * - NMOS
-     - X3 (VSS, VBN 2.0, switch 0.5, N3, switch, VBN, VSS), XD2, X2, XD1, X1 (with an EN switch
-       of 0.5 um in each stack), I1
+     - X3 (VSS, VBN 2.2, switch 0.55, N3, switch, VBN, VSS), XD2 (0.52), X2, XD1, X1 (with an
+       EN switch of 0.55 um in each stack), I1 (0.52), I1B (2 x 0.98), I2A (2 x 0.365),
+       I2 (2 x 0.88), TG (2 x 0.7), I3 (2 x 1.3)
    * - PMOS
-     - X3 (VDD, VBP 4.0, switch 1.0, N3, switch, VBP, VDD), XD2, X2, XD1, the EN pull-up (two
-       0.3 um fingers between VDD regions), X1, I1
+     - X3 (VDD, VBP 4.4, switch 1.1, N3, switch, VBP, VDD), XD2 (1.16), X2, XD1, the EN pull-up
+       (two 0.3 um fingers between VDD regions), X1, I1 (1.16), I1B (2 x 1.86), I2A (2 x 1.0),
+       I2 (2 x 1.715), TG (2 x 0.9), I3 (2 x 2.4)
 
-Each load strip is VSS (or VDD), IN, OUT, the dummy with its gate on the rail, OUT, as the
-schematic of aquit_lo_inv lists it, so the only dummies on a drawn net are the loads' own, on
-ND1, ND2 and A1. The stage schematics' dummies have all their terminals on a rail and are not
-drawn. The core is 18.2 x 17.4 um.
+I1's strip is VSS (or VDD), IN, A1, the dummy with its gate on the rail, A1, as the schematic
+of aquit_lo_inv lists it. The stage and splitter schematics' other dummies have all their
+terminals on a rail and are not drawn. The core is 25.8 x 17.5 um and the block
+433.4 x 268.7 um.
 
-Magic's wiring on the ring nodes fell from 21.7, 21.6 and 23.3 fF (N1, N2, N3) to 3.5, 3.1
-and 3.6 fF, and f at code 255 at ss_hot from 0.879 to 2.551 GHz on the ring itself (run
-ring-core-2026-12-22). The drawn output chain does not follow the faster ring: LO stays low, so the tune bench finds
-no oscillation.
-
-The block is 433.4 x 269.5 um. DRC is clean on the kit's deck and LVS matches with device sizes
-for aquit_lo with the ring core (run ring-core-2026-12-22). aquit_lo_stage, aquit_lo_stage_en
-and aquit_lo_inv stay in the library as cells of their own, checked against their schematics,
-and are no longer placed.
+Magic's wiring on the ring nodes fell from 21.7, 21.6 and 23.3 fF (N1, N2, N3) to 3.3, 2.8
+and 3.5 fF, and A1's from 22.6 to 2.8 fF (runs lo-extracted-2026-12-22 and
+ring-core-2026-12-23). The splitter's nodes carry 2.5 to 6.2 fF, A the most, of which 1.6 fF
+is its coupling to AB across the gate. DRC is clean on the kit's deck and LVS matches with
+device sizes for aquit_lo. aquit_lo_stage, aquit_lo_stage_en, aquit_lo_inv and aquit_lo_out
+stay in the library as cells of their own, checked against their schematics, and are no
+longer placed.
 
 Ring node capacitance
 ~~~~~~~~~~~~~~~~~~~~~
