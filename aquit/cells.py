@@ -77,7 +77,7 @@ def lo_out(kit="ihp-sg13g2", l=0.13):
     """Phase splitter: I1B drives A; LOB through I2A and I2, LO through the always-on gate and I3.
 
     Widths (NMOS, PMOS) are those of xschem/aquit_lo_out.sch, two fingers a side."""
-    stages = [("IN", "A", 0.98, 1.86), ("A", "AL", 0.365, 1.0), ("AL", "LOB", 0.88, 1.715),
+    stages = [("IN", "A", 0.98, 1.86), ("A", "AL", 0.365, 1.0), ("AL", "LOB", 0.88, 2.14),
               ("AB", "LO", 1.3, 2.4)]
     gate_n, gate_p = 0.7, 0.9
     block = Block("aquit_lo_out", kit)

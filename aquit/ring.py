@@ -27,7 +27,7 @@ OUT_TO_CONTACT = 755  # a stage's output stub to the contact of its own input ba
 # the phase splitter of xschem/aquit_lo_out.sch, in the order drawn: (label, input, output,
 # NMOS and PMOS finger width in um), two fingers a side
 CHAIN = (("I1B", "A1", "A", 0.98, 1.86), ("I2A", "A", "AL", 0.365, 1.0),
-         ("I2", "AL", "LOB", 0.88, 1.715), ("TG", "A", "AB", 0.7, 0.9),
+         ("I2", "AL", "LOB", 0.88, 2.14), ("TG", "A", "AB", 0.7, 0.9),
          ("I3", "AB", "LO", 1.3, 2.4))
 
 

@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 760 150 0 0 {name=l67 sig_type=std_logic lab=AL}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MP21
 l=0.13u
-w=1.715u
+w=2.14u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 910 150 0 0 {name=l75 sig_type=std_logic lab=AL}
 C {devices/lab_pin.sym} 1010 150 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 -150 0 0 {name=MP22
 l=0.13u
-w=1.715u
+w=2.14u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 760 400 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 400 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MP2D1
 l=0.13u
-w=1.715u
+w=2.14u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 910 400 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1010 400 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 -400 0 0 {name=MP2D2
 l=0.13u
-w=1.715u
+w=2.14u
 ng=1
 m=1
 model=sg13_lv_pmos
