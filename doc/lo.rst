@@ -596,7 +596,7 @@ the rings. Starving sources, supplies, bias and EN are taken off the far edges:
    * - PMOS
      - X3 (VDD, VBP 4.4, switch 1.1, N3, switch, VBP, VDD), XD2 (1.16), X2, XD1, the EN pull-up
        (two 0.3 um fingers between VDD regions), X1, I1 (1.16), I1B (2 x 1.86), I2A (2 x 1.0),
-       I2 (2 x 1.715), TG (2 x 0.9), I3 (2 x 2.4)
+       I2 (2 x 2.14), TG (2 x 0.9), I3 (2 x 2.4)
 
 I1's strip is VSS (or VDD), IN, A1, the dummy with its gate on the rail, A1, as the schematic
 of aquit_lo_inv lists it. The stage and splitter schematics' other dummies have all their
@@ -604,9 +604,8 @@ terminals on a rail and are not drawn. The core is 25.8 x 17.5 um and the block
 433.4 x 268.7 um.
 
 Magic's wiring on the ring nodes fell from 21.7, 21.6 and 23.3 fF (N1, N2, N3) to 3.3, 2.8
-and 3.5 fF, and A1's from 22.6 to 2.8 fF (runs lo-extracted-2026-12-22 and
-ring-core-2026-12-23). The splitter's nodes carry 2.5 to 6.2 fF, A the most, of which 1.6 fF
-is its coupling to AB across the gate. DRC is clean on the kit's deck and LVS matches with
+and 3.5 fF, and A1's from 22.6 to 2.7 fF (runs node-caps-2026-12-22 and
+node-caps-final-2026-12-23). The splitter's nodes carry 2.5 to 6.0 fF, A the most. DRC is clean on the kit's deck and LVS matches with
 device sizes for aquit_lo. aquit_lo_stage, aquit_lo_stage_en, aquit_lo_inv and aquit_lo_out
 stay in the library as cells of their own, checked against their schematics, and are no
 longer placed.
@@ -614,87 +613,112 @@ longer placed.
 Ring node capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-The wiring of each ring node, from signoff's Magic extraction of the block, and the devices on
-it (``benches/node_caps.py``, run node-caps-2026-12-22; in fF):
+Each node of the core, its devices and its wiring by the net on the other side, from signoff's
+Magic extraction of the block (``benches/node_caps.py``, run node-caps-final-2026-12-23 in
+run report node-caps-2026-12-23; in fF):
 
-.. list-table:: Ring node capacitance by part, Magic's wiring
+.. list-table:: Node capacitance of the core by part, Magic's wiring
    :header-rows: 1
 
    * - node
      - devices (ngspice)
      - VSS and substrate
      - VDD
-     - VBP
-     - VBN
-     - EN
-     - other ring nodes
-     - rest
+     - ring nodes
+     - splitter nodes, LO and LOB
+     - bias and EN
      - wiring, Magic
-     - wiring, Metal2 pairs at the hand value
+     - total
    * - N1
-     - 10.03
-     - 6.98
-     - 6.20
-     - 1.40
-     - 1.34
-     - 1.89
-     - 5.14
-     - 1.20
-     - 24.14
-     - 21.19
+     - 7.31
+     - 1.16
+     - 1.30
+     - 0.62
+     - 0.00
+     - 0.17
+     - 3.25
+     - 10.56
    * - N2
-     - 6.13
-     - 7.34
-     - 4.61
-     - 3.64
-     - 1.34
-     - 0.03
-     - 3.46
-     - 1.12
-     - 21.55
-     - 19.55
-   * - N3
-     - 6.13
-     - 6.01
-     - 4.30
-     - 1.29
+     - 7.00
+     - 1.03
+     - 1.01
+     - 0.60
+     - 0.00
      - 0.14
-     - 4.85
-     - 6.67
-     - 0.03
-     - 23.29
-     - 21.11
+     - 2.78
+     - 9.78
+   * - N3
+     - 6.94
+     - 1.41
+     - 0.96
+     - 0.92
+     - 0.00
+     - 0.23
+     - 3.53
+     - 10.47
    * - A1
-     - 8.10
-     - 10.09
-     - 3.57
-     - 0.07
-     - 0.06
+     - 6.95
+     - 0.84
+     - 0.93
+     - 0.30
+     - 0.47
+     - 0.16
+     - 2.70
+     - 9.65
+   * - A
+     - 8.75
+     - 1.42
+     - 1.51
+     - 0.46
+     - 2.54
+     - 0.02
+     - 5.95
+     - 14.70
+   * - AL
+     - 7.61
+     - 0.64
+     - 0.80
+     - 0.00
+     - 1.07
+     - 0.01
+     - 2.52
+     - 10.13
+   * - AB
+     - 9.63
+     - 0.59
+     - 0.57
+     - 0.00
+     - 2.11
+     - 0.01
+     - 3.28
+     - 12.91
+   * - LO
+     - 4.41
+     - 1.85
+     - 0.81
+     - 0.00
+     - 0.78
+     - 0.00
+     - 3.44
+     - 7.85
+   * - LOB
+     - 3.58
+     - 1.32
+     - 0.83
+     - 0.00
+     - 1.14
      - 0.03
-     - 2.57
-     - 6.20
-     - 22.59
-     - 21.22
+     - 3.32
+     - 6.90
 
 The devices are measured by ngspice on the node's extracted devices alone (mos_tt, 27 C, mean
-over 0 to 1.2 V). N1's and A1's include 3.6 and 3.3 fF on a dummy that Magic gave the node's
-Metal1 area; N1's dummy is gone since the enable stage's pull-up was redrawn, and A1's is I1's
-own. The last column scales each um of Metal2 at 0.21 um from Magic's 227.67 aF/um to the
-hand value of 140.67 aF/um of the coupled-line structure below. It is an estimate; Metal3 at
-0.21 um keeps Magic's figure. So each node carries 21.5 to 24 fF of wiring by Magic, against
-the 14 fF of the leaf cells alone in the plan's run, and 6 to 10 fF of devices.
-
-About half of the wiring is Metal2 and Metal3 at minimum space inside the row's cells, none of
-it in the channel:
-
-- N1 and N3: stage 1's own Metal3 tracks lie side by side, EN beside N3 beside N1, 10.2 um at
-  0.21 um (2.1 fF a pair by Magic), the stage's input beside its output. Its N1 and N3 rails
-  run beside its EN rail (1.2 fF each).
-- N2: its channel track runs 37 um beside VBP's with one free track between (2.0 fF), and
-  stage 2's N2 rails lie beside VSS and VDD rails at 0.21 um.
-- A1: the output chain's Metal3 track of A1 runs 20.3 um between its VSS track and its node A
-  track (4.2 fF each).
-- every node: about 3 fF over the PMOS rings' n-well, counted by Magic to VDD.
+over 0 to 1.2 V). No Metal2 or Metal3 of these nodes runs at 0.21 um, so the estimate at the
+coupled-line structure's hand value (below) equals Magic's figure on every node, and neither
+extractor's 1.6 times gap on minimum-space Metal2 moves them. Against 21.5 to 24.1 fF of wiring
+a ring node on the first layout (run node-caps-2026-12-22), the devices are now two thirds of
+each ring node. The hand sum of the devices stays about twice ngspice's on the ring nodes, as
+before, so the table uses ngspice's. A's largest coupling is to AB across the gate (1.6 fF), which
+does not slow A, since AB follows it. LO and LOB carry their 30 fF loads beside these figures.
 
 After extraction
 ~~~~~~~~~~~~~~~~
@@ -707,7 +731,7 @@ and ``aquit/netlist_check.py`` refuses a netlist that holds wiring beside a devi
 kit's pre-layout allowance (design review R6-1). The merged netlist has 226 instances for
 Magic's 857 devices.
 
-.. list-table:: Short-form tune bench on the extracted block (run lo-extracted-2026-12-22)
+.. list-table:: Short-form tune bench on the extracted block (run ring-core-2026-12-23)
    :header-rows: 1
 
    * - corner
@@ -717,60 +741,257 @@ Magic's 857 devices.
      - LOB duty (%)
      - skew (ps)
    * - tt
-     - 0.616 / 1.062
-     - 0.74 / 3.09
-     - 44.52 to 47.55
-     - 50.27 to 54.08
-     - 42.6
+     - 1.941 / 3.170
+     - 1.91 / 8.31
+     - 45.28 to 50.33
+     - 50.12 to 55.00
+     - 24.3
    * - ss_hot
-     - 0.562 / 0.876
-     - 0.48 / 2.56
-     - 46.71 to 49.53
-     - 47.51 to 50.07
-     - 62.5
+     - 1.754 / 2.641
+     - 1.23 / 7.20
+     - 48.88 to 52.18
+     - 47.58 to 51.21
+     - 31.8
    * - ff_cold
-     - 0.668 / 1.260
-     - 1.17 / 3.39
-     - 41.53 to 45.79
-     - 51.68 to 57.21
-     - 32.6
+     - 2.133 / 3.727
+     - 3.25 / 9.23
+     - 42.16 to 48.54
+     - 51.90 to 58.04
+     - 18.7
    * - sf
-     - 0.678 / 1.102
-     - 0.68 / 3.17
-     - 45.39 to 47.84
-     - 48.46 to 52.29
-     - 51.9
+     - 2.122 / 3.286
+     - 1.80 / 9.82
+     - 47.22 to 52.21
+     - 49.10 to 53.56
+     - 27.1
    * - fs
-     - 0.561 / 1.020
-     - 0.85 / 2.89
-     - 43.91 to 47.57
-     - 51.11 to 55.24
-     - 37.7
+     - 1.773 / 3.050
+     - 2.42 / 8.02
+     - 43.85 to 48.76
+     - 50.57 to 55.85
+     - 23.7
 
-The ring runs at about a third of the schematic's frequency: f at code 255 at ss_hot is
-0.876 GHz against the 2.55 GHz row (2.615 GHz on the schematic), with each node carrying
-about 30 fF against the schematic's 11 fF of devices. The range is still monotonic and its
-largest step is 3.39 MHz, since the steps shrink with the frequency. No code reaches
-2.358 GHz, so the drift bench holds code 255 at every corner (LO from 0.878 GHz at ss_hot,
-85 C, to 1.265 GHz at ff_cold, -20 C) and every ff_cold sample does the same (1.190 to
-1.300 GHz). The power bench refuses its trim, code 255 giving 1.067 GHz at tt, so the supply
-current, the crossing check and the pushing and startup rows have no figure. The jitter bench
-finds the ring's stages by the schematic's hierarchy and cannot read the flat extraction, a
-listed miss of that bench. The carry rows hold: at tt 1.75 MHz, under mismatch 0.87 to
-3.54 MHz. LO's duty sinks to 41.5 % and LOB's rises to 57.2 % at ff_cold code 0, and the skew
-reaches 62.5 ps at ss_hot code 255, because the chain's edges grow with its own wiring
-while the period grows with the ring's.
+With the ring core the block meets both range rows and the plan's two range conditions: f at
+code 0 at ff_cold is 2.133 GHz (row 2.25, plan 2.20) and f at code 255 at ss_hot 2.641 GHz (row
+2.55, plan 2.60). On the first layout these were 0.668 and 0.876 GHz (run
+lo-extracted-2026-12-22). The range is monotonic at every corner. Its largest step is 9.82 MHz
+at sf, from code 7 to 8, beside 7.25 MHz from 6 to 7. The sum of the two is that of the run
+before (8.68 and 8.43 MHz), so about 1.3 MHz of it is the bench's own reading of code 7, and the
+steady step near code 0 is 8.5 MHz at sf and ff_cold. The plan asks for 8.0 MHz, which is missed
+(section Range against current).
 
-Magic's extraction gives a device whose drain and source are one net that net's whole
-Metal1 area and perimeter as its source area. ``make extracted`` lists such devices. On the
-ring nodes only I1's dummy on A1 remains (2.7 um2, about 3.3 fF in ngspice), since the enable
-stage's pull-up was redrawn; the bias lines carry large ones (VG 186 um2, the NMOS master
-line 48 um2), which slow the bias's recovery and not the ring. The merged netlist keeps them
-as Magic wrote them.
+The other rows on the extraction (run ring-core-2026-12-23):
 
-The tune bench's 6 ns start reads f at code 0 0.57 to 0.66 LSB high against a run from
-28 ns on, at every corner, and code 255 up to 0.24 LSB (fs), where the schematic was within
-0.12 LSB; ``tests/test_lo_settle.py`` keeps this as a listed miss (design review DR-3).
+- drift and drift_mc hold: the nominal parts lie at 2.3XX to 2.3XX GHz at -20, 27 and 85 C, and
+  the ten ff_cold samples at 2.3XX to 2.3XX GHz. The samples took codes XX, so sample X
+  trims at code X, below the plan's 8 (design review R7-7).
+- The carry rows hold: 4.66 MHz at tt, and under mismatch XX to XX MHz, the largest at ff_cold
+  within 0.XX MHz of the 10 MHz row.
+- The supply current at the tt code for 2.36 GHz (code XX) is XXX.X uA against 400 uA, and the
+  crossing check agrees with the FFT within 0.XXX MHz.
+- LO's duty falls to 42.16 % and LOB's rises to 58.04 % at ff_cold code 0, and the skew reaches
+  31.8 ps at ss_hot, all in signoff/pending. The ring node N3 is high for 52 to 55 % of the
+  period, and I1 moves A1 further with the code (design review R7-2). The splitter's LOB branch
+  lags LO's (R7-1). These are the first stage's and the splitter's, which come next.
+- The stretch rows: start-up within 1 % after X.XX ns at tt; pushing X.XXX GHz/V at tt, and
+  3.251, 1.962, 2.333 and 2.288 GHz/V at ss_hot, ff_cold, sf and fs (runs push-ss_hot and the
+  like in run report ring-core-2026-12-23), against 1.0 GHz/V. The top of the range is set by
+  the switches, whose drop follows VDD, since the starving sources leave saturation at
+  mid-swing (R7-5). The jitter bench still cannot read a flat extraction.
+
+Magic's extraction gives a device whose drain and source are one net that net's whole Metal1
+area and perimeter as its source area. ``make extracted`` lists such devices. The core has
+none on its nodes, since I1 and the splitter's gate are drawn without dummies on their signal
+nets (with them, A1 carried 2.7 um2 and A 5.0 um2, and the current at the tt code for 2.36 GHz
+was about 15 uA higher by the review's run, R7-10). The bias lines carry large ones (VG 186 um2,
+the NMOS master line 47 um2), which slow the bias's recovery and not the ring. The merged
+netlist keeps them as Magic wrote them.
+
+The tune bench's 6 ns start read f at code 0 0.57 to 0.66 LSB high against a run from 28 ns on,
+on the first layout; ``tests/test_lo_settle.py`` keeps this as a listed miss (design review
+DR-3), and it still fails on the core.
+
+Range against current
+~~~~~~~~~~~~~~~~~~~~~
+
+The ring was sized on the extracted block (design review R6-4). ``benches/ring_scale.py``
+draws each candidate as a block of its own with ``lo.lo(ring=...)``, scales the stages' widths
+in a copy of the schematic netlist, and runs DRC, LVS, signoff's extraction and the merge on
+it. ``benches/ring_core.py`` then runs the two range conditions and tt codes 0, 128 and 255 on
+the merged netlist, times f at ring node N1, and finds the tt code for 2.36 GHz by two straight
+lines through the codes run. The PMOS of the ring stages, of I1 and the loads, and of the
+splitter are fed from 0 V sources of their own, so the VDD current comes apart by part; IREF's
+10 uA is taken off.
+
+.. list-table:: Resized rings on the extracted block (f in GHz, currents in uA at the tt code; runs ring-core-2026-12-23)
+   :header-rows: 1
+
+   * - candidate
+     - NMOS source / switch (um)
+     - PMOS source / switch (um)
+     - f code 0, ff_cold
+     - f code 255, ss_hot
+     - tt code, f
+     - ring stages
+     - I1 and loads
+     - splitter with LO's and LOB's loads
+     - DAC, masters, bias and code inverters
+     - VDD
+   * - core, I1 and splitter as drawn first
+     - 2.0 / 0.5
+     - 4.0 / 1.0
+     - 2.024
+     - 2.533
+     - 82, 2.412
+     - 99.1
+     - 45.0
+     - 371.4
+     - 60.5
+     - 576.0
+   * - switches 1.25
+     - 2.0 / 0.625
+     - 4.0 / 1.25
+     - 1.922
+     - 2.614
+     - 90, 2.396
+     - 111.4
+     - 44.9
+     - 369.0
+     - 61.9
+     - 587.2
+   * - switches 1.5
+     - 2.0 / 0.75
+     - 4.0 / 1.5
+     - 1.808
+     - 2.622
+     - 104, 2.382
+     - 124.1
+     - 44.6
+     - 367.2
+     - 64.6
+     - 600.5
+   * - sources 1.1, switches 1.25
+     - 2.2 / 0.625
+     - 4.4 / 1.25
+     - 2.082
+     - 2.707
+     - 61, 2.367
+     - 109.8
+     - 43.7
+     - 365.7
+     - 56.4
+     - 575.5
+   * - all 1.1 (chosen)
+     - 2.2 / 0.55
+     - 4.4 / 1.1
+     - 2.145
+     - 2.657
+     - 54, 2.364
+     - 101.9
+     - 43.6
+     - 365.4
+     - 55.2
+     - 566.1
+   * - all 1.05
+     - 2.1 / 0.525
+     - 4.2 / 1.05
+     - 2.074
+     - 2.584
+     - 66, 2.370
+     - 100.4
+     - 35.3
+     - 346.0
+     - 57.3
+     - 539.0
+   * - all 1.1, as drawn now
+     - 2.2 / 0.55
+     - 4.4 / 1.1
+     - 2.134
+     - 2.645
+     - 56, 2.366
+     - 102.8
+     - 35.3
+     - 345.2
+     - 55.4
+     - 538.7
+
+The first six rows have I1 and the gate with their dummies on A1 and A, which Magic gives their
+nets' Metal1 area (R7-10), and the last one is the block as drawn now, without them. In every
+candidate the masters keep their size. Wider sources therefore raise the mirror ratio and the
+ring's current at every code, and wider switches load the ring nodes with more gate.
+
+Three things follow from the table:
+
+- The ring current at 2.36 GHz grows with the switches' width: 99 uA with the first switches
+  (whose top at ss_hot misses the plan's 2.60 GHz and the row), 111 and 124 uA with 1.25 and 1.5
+  times wider ones.
+- Sources and switches 1.1 times wider meet both conditions with the least ring current,
+  101.9 uA, because the larger mirror ratio buys the range with current rather than with gate
+  on the ring nodes. At 1.05 times, f at code 255 at ss_hot falls to 2.584 GHz, below the plan's
+  2.60.
+- Keeping the masters and raising the ratio leaves the bias and the DAC as they were, so the
+  headroom bench's figures do not move (XMMC 11.5 mV at ss, 85 C, code 255, and M2 20.0 mV at
+  ss, -20 C, both open since the current cuts). With the masters widened too, the DAC would
+  have to give 1.1 times its current for the same ring current.
+
+The block as drawn now draws 536.8 uA at tt code XX (power bench, run ring-core-2026-12-23).
+At the same point the plan's budget has these lines, and the extracted block these parts:
+
+.. list-table:: Supply current at the tt code for 2.36 GHz by part (uA)
+   :header-rows: 1
+
+   * - part
+     - plan's line (schematic)
+     - extracted block, as drawn (ring_core bench at code 56)
+   * - LO and LOB loads, 2 x 30 fF x 1.2 V x 2.36 GHz
+     - 170
+     - 170 (in the splitter's 345.2)
+   * - output inverters beyond their loads, splitter drivers
+     - 16 + 35
+     - 175
+   * - first stage and the loads on N1 and N2
+     - 16
+     - 35.3
+   * - ring
+     - 80
+     - 102.8
+   * - DAC, masters and bias
+     - 48
+     - 55.4
+   * - total
+     - 365
+     - 538.7
+
+With the least ring current that meets both range conditions (102.8 uA) and the plan's lines
+for everything else, the block would draw 102.8 + 170 + 16 + 35 + 16 + 48 = 387.8 uA, 12 uA
+under the row. So range_high and supply_current can both stand, and neither is shown out of
+reach, provided the chain from A1 to the outputs draws at most 67 uA beyond the loads. Today it
+draws 210 uA (35.3 in I1 and the loads and 175 in the splitter). The splitter was widened here only
+as far as LO's swing at ss_hot code 255 needed, and it still sets the skew and LOB's duty, so
+its current is the next step's lever, not the ring's.
+
+That 67 uA is tight. The review of the core measured what the output inverters charge beyond
+their 30 fF loads as drawn: 8.3 fF for I2 and 9.8 fF for I3, 51 uA at 2.36 GHz against the plan's
+16 uA (R7-4). Their drains and LO's and LOB's own wiring (7.9 and 6.9 fF with the devices, run
+node-caps-final-2026-12-23) scale with the width that the swing at ss_hot needs. With that
+figure in place of the plan's line the least supply current is 422 uA, and 400 uA then holds
+only if the first stage, the splitter drivers and the DAC lines together come 22 uA under the
+plan's. That is the question for the chain's step. The supply_current row stays open with
+536.8 uA.
+
+The plan's two other conditions of this step are missed, and both are recorded rather than
+traded against the range:
+
+- the largest step: 8.5 MHz steady near code 0 at sf and ff_cold against the plan's 8.0 MHz
+  (the row's 10 MHz holds). Near code 0 the step is f times the local exponent of f in the
+  current (about 0.7 there at ff_cold) over the 176 base units, and over the whole range the
+  exponent is 0.62 at ff_cold and 0.46 at ss_hot. A base of about 187 units at the same code-0
+  current would bring the step to 8.0 MHz, but the span (base + 255) / base would fall from
+  2.45 to 2.36, which at ss_hot's exponent lowers f at code 255 at ss_hot by about 1.6 %, to
+  2.60 GHz. Both conditions would then sit at their edge, with nothing left for the 1.3 MHz
+  that the bench's reading of one code can add. No candidate was run with another base (R7-6);
+- every sample's trim code within 8 to 247: the ten ff_cold samples of drift_mc took codes XX,
+  so sample X lies at code X. The tt code is XX, where the plan asked for 74 or more (R7-7).
 
 Coupled-line structure
 ~~~~~~~~~~~~~~~~~~~~~~

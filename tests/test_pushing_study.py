@@ -141,6 +141,7 @@ def test_bad_arguments_fail(argv):
 
 
 def test_long_sources_variant_keeps_three_quarters_of_the_width():
+    # the drawn sources are 4.4 and 2.2 um
     lines = pushing_study.variant(NETLIST, "long_sources_0.75").split("\n")
-    assert "XMP1A XPA VBP VDD VDD sg13_lv_pmos w=3u l=0.26u ng=1 m=1" in lines
-    assert "XMN1B XNB VBN VSS VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 m=1" in lines
+    assert "XMP1A XPA VBP VDD VDD sg13_lv_pmos w=3.3u l=0.26u ng=1 m=1" in lines
+    assert "XMN1B XNB VBN VSS VSS sg13_lv_nmos w=1.65u l=0.26u ng=1 m=1" in lines

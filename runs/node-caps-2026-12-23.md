@@ -204,3 +204,26 @@ neighbours.
   value.
 - No Miller factor is applied, and no ring was simulated with the artifact removed.
 - The devices were simulated at tt, 27 C, with one set of held levels.
+
+## Again on the drawn core (8b2ae14)
+
+The same command, with `--name node-caps-final-2026-12-23`, on commit 8b2ae14: I1 and the gate
+without dummies on A1 and A, and I2's PMOS at 2.14 um (layout sha256 1a079d5d7d61d588, Magic's
+extraction f378815157fd592d, first 16). Every check held again, and the
+extraction artifact is 0 on every node, since the two dummies that carried it are gone.
+
+| node | devices, ngspice | wiring, Magic | total, ngspice and Magic |
+|---|---|---|---|
+| N1 | 7.31 | 3.25 | 10.56 |
+| N2 | 7.00 | 2.78 | 9.78 |
+| N3 | 6.94 | 3.53 | 10.47 |
+| A1 | 6.95 | 2.70 | 9.65 |
+| A | 8.75 | 5.95 | 14.70 |
+| AL | 7.61 | 2.52 | 10.13 |
+| AB | 9.63 | 3.28 | 12.91 |
+| LO | 4.41 | 3.44 | 7.85 |
+| LOB | 3.58 | 3.32 | 6.90 |
+
+No Metal2 or Metal3 of these nodes runs at 0.21 um, so the estimate at the coupled-line
+structure's hand value equals Magic's figure on every node. LO and LOB carry their 30 fF loads
+beside these figures.
