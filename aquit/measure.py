@@ -300,6 +300,67 @@ def successive_approximation(measure, target, bits=8):
     return code, at(code)
 
 
+def interpolated_search(measure, target, bits=8):
+    """(code, f) nearest target for an f that rises with the code, by the calls that
+    successive_approximation makes first (the MSB, then the next bit) and then straight lines
+    between the nearest codes measured on either side of target, bisecting instead whenever a
+    line fails to halve the span left. On a rising f it picks what successive_approximation
+    picks, in fewer runs; measure(code) is called once per code."""
+    bits = _count(bits, "bits")
+    target = _number(target, "target")
+    if not target > 0:
+        raise MeasureError(f"target {target:g} is not positive")
+    top = 2**bits - 1
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = _number(measure(code), f"frequency at code {code}")
+            if not found[code] > 0:
+                raise MeasureError(f"frequency at code {code} is not positive")
+        return found[code]
+
+    # low is the highest code known at or below target, high the lowest known above it; -1 and
+    # top + 1 stand for the ends not yet measured
+    low, high = -1, top + 1
+
+    def settle(code):
+        nonlocal low, high
+        if at(code) <= target:
+            low = max(low, code)
+        else:
+            high = min(high, code)
+
+    settle(2 ** (bits - 1))
+    if bits > 1:
+        settle(2 ** (bits - 1) + (2 ** (bits - 2) if low >= 0 else -2 ** (bits - 2)))
+    slow = 0
+    while high - low > 1:
+        span = high - low
+        first, last = max(low + 1, 0), min(high - 1, top)
+        (a, f_a), (b, f_b) = sorted(found.items(), key=lambda item: abs(item[1] - target))[:2]
+        line = a + (target - f_a) * (b - a) / (f_b - f_a) if f_b != f_a else (low + high) / 2
+        # the code on either side of the line, nearer first, that is new and inside the span
+        sides = sorted({math.floor(line), math.ceil(line)}, key=lambda code: abs(code - line))
+        sides = [min(max(code, first), last) for code in sides]
+        fresh = [code for code in sides if code not in found]
+        settle(fresh[0] if fresh else min(max((low + high) // 2, first), last))
+        # a line that keeps landing on one side gets a bisection after three tries
+        slow = slow + 1 if high - low > span / 2 else 0
+        if slow == 3 and high - low > 1:
+            middle = min(max((low + high) // 2, max(low + 1, 0)), min(high - 1, top))
+            if middle not in found:
+                settle(middle)
+            slow = 0
+
+    if low < 0:
+        return 0, at(0)
+    if high > top:
+        return top, at(top)
+    code = high if abs(at(high) - target) < abs(at(low) - target) else low
+    return code, at(code)
+
+
 def post(name, figures):
     """Entry of a bench's post script: figures(folder) -> {name: value}, printed as signoff
     reads them. Nothing is printed on stdout when any figure cannot be made."""

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from aquit import lo_deck  # noqa: E402
-from aquit.measure import MeasureError, successive_approximation  # noqa: E402
+from aquit.measure import MeasureError, interpolated_search  # noqa: E402
 
 TARGET = 2.358e9
 TRIM_TEMP = 27
@@ -90,8 +90,9 @@ def probe(folder, header, netlist, vdd, iref):
 
 
 def trim(folder, header, netlist, vdd, iref, measure=None):
-    """(code, f) picked for TARGET at 27 C by successive approximation, each run sized by the
-    lowest f so far; measure(code, guess) replaces this bench's own run where given."""
+    """(code, f) nearest TARGET at 27 C, the code that successive approximation picks on a rising
+    f, found by interpolated_search in about half its runs; each run is sized by the lowest f so
+    far, and measure(code, guess) replaces this bench's own run where given."""
     folder = pathlib.Path(folder)
     if measure is None:
         def measure(code, guess):
@@ -102,7 +103,7 @@ def trim(folder, header, netlist, vdd, iref, measure=None):
         seen.append(measure(code, min(seen)))
         return seen[-1]
 
-    return successive_approximation(trial, TARGET)
+    return interpolated_search(trial, TARGET)
 
 
 def run(folder, header, netlist, vdd, iref, temps=TEMPS):

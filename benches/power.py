@@ -96,7 +96,7 @@ def lo_frequency(folder, header, netlist, code, vdd, iref, nominal=None, guess=N
 
 
 def trim(folder, header, netlist, vdd, iref):
-    """(code, f) picked for TARGET by successive approximation, measured at v(lo); a code at the
+    """(code, f) picked for TARGET as the drift bench picks it, measured at v(lo); a code at the
     end of the range that leaves f further than REACH from TARGET is refused. The top code is
     run first, so that a ring too slow for TARGET is refused after one run, not nine."""
     top = lo_frequency(folder, header, netlist, TOP, vdd, iref)

@@ -99,3 +99,80 @@ def test_bad_target_refused(target):
 def test_bad_bits_refused(bits):
     with pytest.raises(MeasureError):
         measure.successive_approximation(linear(), TARGET, bits=bits)
+
+
+# the drift bench's faster search
+def test_search_linear_by_hand():
+    # 128 and 64 bracket 2.358 GHz; the line through them lands on 119.33, so 119 and 120 end it
+    table = linear()
+    code, f = measure.interpolated_search(table, TARGET)
+    assert (code, f) == (119, pytest.approx(2.357e9))
+    assert table.calls == [128, 64, 119, 120]
+
+
+def test_search_nearer_above():
+    assert measure.interpolated_search(linear(), 2.3591e9)[0] == 120
+
+
+@pytest.mark.parametrize("start, code", [(2.5e9, 0), (1.0e9, 255)])
+def test_search_ends_of_the_range(start, code):
+    table = linear(start=start)
+    assert measure.interpolated_search(table, TARGET)[0] == code
+    assert code in table.calls and len(table.calls) <= 3
+
+
+def test_search_matches_successive_approximation_in_fewer_runs():
+    generator = np.random.default_rng(9)
+    searched, approximated = [], []
+    for _ in range(300):
+        f = 2.0e9 + np.cumsum(generator.uniform(0.5e6, 8e6, 256))
+        target = generator.uniform(f[0] - 5e6, f[-1] + 5e6)
+        ours, theirs = Table(f), Table(f)
+        assert measure.interpolated_search(ours, target)[0] == \
+            measure.successive_approximation(theirs, target)[0] == int(np.argmin(np.abs(f - target)))
+        assert len(set(ours.calls)) == len(ours.calls)
+        searched.append(len(ours.calls))
+        approximated.append(len(theirs.calls))
+    assert np.mean(searched) < 0.7 * np.mean(approximated)
+
+
+@pytest.mark.parametrize("exponent, start", [(0.46, 1.75e9), (0.62, 2.13e9), (1.0, 1.95e9)])
+def test_search_on_a_bending_ring(exponent, start):
+    # f grows as (176 base units + code) to a power, as the extracted ring does
+    f = start * ((176 + np.arange(256)) / 176) ** exponent
+    ours = Table(f)
+    assert measure.interpolated_search(ours, TARGET)[0] == measure.successive_approximation(Table(f), TARGET)[0]
+    assert len(ours.calls) <= 5
+
+
+def test_search_fewer_bits():
+    f = 1.0e9 + 10e6 * np.arange(16)
+    assert measure.interpolated_search(Table(f), 1.0731e9, bits=4)[0] == 7
+
+
+@pytest.mark.parametrize("bit, drop", [(7, 4e6), (7, 20e6), (4, 3e6), (6, 9e6)])
+def test_search_on_a_falling_carry_matches_successive_approximation(bit, drop):
+    # f falls at the carry into 2**bit, so it does not rise everywhere
+    f = 2.0e9 + 2e6 * np.arange(256)
+    f[2**bit:] -= drop
+    for target in (f[2**bit - 1] - 0.7e6, f[2**bit - 1] + 0.2e6, f[2**bit] + 0.3e6):
+        assert measure.interpolated_search(Table(f), target)[0] == \
+            measure.successive_approximation(Table(f), target)[0]
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -1.0, 0.0, "fast", None])
+def test_search_bad_frequency_refused(value):
+    with pytest.raises(MeasureError):
+        measure.interpolated_search(Table([value] * 256), TARGET)
+
+
+@pytest.mark.parametrize("target", [0.0, -1e9, math.nan, "2.358 GHz"])
+def test_search_bad_target_refused(target):
+    with pytest.raises(MeasureError):
+        measure.interpolated_search(linear(), target)
+
+
+@pytest.mark.parametrize("bits", [0, 2.5, True])
+def test_search_bad_bits_refused(bits):
+    with pytest.raises(MeasureError):
+        measure.interpolated_search(linear(), TARGET, bits=bits)
