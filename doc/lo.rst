@@ -139,8 +139,10 @@ Frequency plan
 The plan closes in the full schematic (aquit_lo with the DAC, its bias, the two master
 branches and the enable stage) through four choices:
 
-- Starving sources of 2 / 4 um a stack with switches of 0.5 / 1 um (NMOS / PMOS). The
-  sources run at a small overdrive and the switches load the previous stage lightly.
+- Starving sources of 2 / 4 um a stack with switches of 0.5 / 1 um (NMOS / PMOS) on the bare
+  schematic. The sources run at a small overdrive and the switches load the previous stage
+  lightly. On the extracted block both are 1.1 times wider, 2.2 / 4.4 and 0.55 / 1.1 um, with the
+  masters as they were (section Range against current).
 - Master diodes longer than the starving sources (0.72 / 0.25 um NMOS, 0.76 / 0.25 um PMOS
   fed by a half-size NMOS copy, against 0.13 um in the stages). The short stage sources gain on the longer masters as the
   current rises, so the stage current grows faster than the DAC current. The effect follows
@@ -430,7 +432,7 @@ ring.
 
 The drift bench (``benches/drift.py``, a command bench of ``signoff/lo.toml``) includes
 signoff's header, then its own ``.temp`` line, which ngspice takes over the header's. It picks
-the code at 27 C with the successive-approximation routine, runs the held code at -20 and
+the code at 27 C with the interpolated search (section Calibration), runs the held code at -20 and
 85 C, and prints LO at the three temperatures with the code. Each transient is its own
 ngspice run, so a sample keeps its mismatch only because the seed draws the same part every
 time; ``tests/test_drift_bench.py`` checks that, and holds the bench's 85 C run under a
@@ -498,6 +500,17 @@ target, then takes whichever of the final code and the next one lands nearer. Th
 transients at most. Its tests hold it against the nearest code of a full table for 200
 random monotonic tables, and show that a falling carry step can leave two codes equally
 near.
+
+The drift, power, pushing and startup benches find the same code with fewer transients
+(``aquit.measure.interpolated_search``). It runs the codes that successive approximation runs
+first, 128 and then 64 or 192, and from then on the code on a straight line through the two
+codes measured nearest the target, so that it ends on two neighbouring codes either side of
+it and keeps the nearer. A line that fails to halve the span three times running is followed
+by a bisection. On the extracted ring this takes three to five transients where successive
+approximation takes eight or nine, and a part's trim is most of its drift runs. Its tests hold
+it against successive approximation and the nearest code on 300 random rising tables, on
+curves that bend like the ring's, and on falling carry steps of 3 to 20 MHz. A rising f is
+what it needs, and the tune bench's monotonic row and the carry rows hold that.
 
 Held against the full sweep at tt (run tune-full-tt-2026-12-22), the routine picks the same
 code as the sweep's nearest, 88 at 2.3575 GHz, where the condition was one LSB. The full

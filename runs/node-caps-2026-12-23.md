@@ -79,7 +79,7 @@ would take 0.31 fF off XOUT_A and XOUT_AB. That was not applied, since the hand 
 0.21 um only. LO and LOB carry no gate here, because their loads lie outside the block.
 
 The wiring on the ring nodes fell from 21.55 to 24.14 fF on the old layout (run
-node-caps-2026-12-22) to 2.77 to 3.46 fF. Magic gave 3.07 to 3.61 fF on the core at c5ee703
+node-caps-2026-12-22) to 2.77 to 3.46 fF. Magic gave 3.07 to 3.61 fF on the core at 5a892bf
 (run ring-core-2026-12-22), before the splitter moved into the core and the stages were made
 1.1 times wider. N1 and N2 lost about 0.3 fF since then. A1 fell from 22.59 and 18.93 fF to
 2.78 fF, and the splitter's nodes A, AL, AB, LO and LOB from 25.3, 21.0, 16.2, 21.2 and 15.7 fF

@@ -2,9 +2,9 @@
 
 The ring of aquit_lo redrawn as one cell, aquit_lo_ring (`aquit/ring.py`, doc/lo.rst section
 Ring core), in place of the six ring cells of the row, and the ring's devices resized in copies
-of the block and its schematic. Branch ring-study. The core is commit c5ee703, and the
+of the block and its schematic. Branch ring-study. The core is commit 5a892bf (c5ee703 before the branch was rebased on main), and the
 candidates were built by `benches/ring_scale.py` on that tree before the script was committed
-unchanged in 975d44c. The frequencies are from Magic's extraction as signoff makes it, with
+unchanged in 5351f3b. The frequencies are from Magic's extraction as signoff makes it, with
 parallel units merged (`make extracted`).
 
 ## Commands
@@ -37,7 +37,7 @@ bench, timed at LO with its own step.
 
 Sum of the Cw lines on each node in `build/extracted/aquit_lo.spice` (Magic, fF):
 
-| node | before (be4d06b) | after (c5ee703) | largest parts after |
+| node | before (be4d06b) | after (5a892bf) | largest parts after |
 |---|---|---|---|
 | N1 | 21.72 | 3.53 | VDD 1.30, VSS 1.18, N3 0.35, ND1 0.31, N2 0.21 |
 | N2 | 21.55 | 3.07 | VSS 1.04, VDD 1.00, ND2 0.34, N3 0.26, N1 0.21 |
@@ -54,7 +54,7 @@ capacitance to VDD, and the PMOS side's lines lie inside the n-well ring. A1's w
 DRC and LVS of aquit_lo with the core pass (136 devices, 67 nets, circuits match uniquely).
 The same GDS passed DRC, LVS and pex in the full lo run below, with the seven other cells of the
 configuration. Every candidate passed DRC and LVS against its scaled schematic copy. The whole
-pytest suite ran on 975d44c: 806 passed, 4 xfailed, 1 skipped. The block is
+pytest suite ran on 5351f3b: 806 passed, 4 xfailed, 1 skipped. The block is
 433.4 x 269.5 um, and the core 18.2 x 17.4 um.
 
 ## Range points
@@ -67,7 +67,7 @@ the DAC and the masters keep their size in every candidate.
 | candidate | NMOS | PMOS | f code 0 ff_cold | f code 255 ss_hot | f code 0 tt | f code 255 tt | f code 128 tt | VDD at tt code 128 | ring stages | I1 and loads |
 |---|---|---|---|---|---|---|---|---|---|---|
 | old layout (be4d06b) | 2 / 0.5 | 4 / 1 | 0.669 | 0.879 | 0.617 | 1.067 | 0.921 | 463.1 | 110.0 | 54.8 |
-| core (c5ee703) | 2 / 0.5 | 4 / 1 | 2.060 | 2.551 | 1.869 | 3.064 | 2.672 | 296.0 | 111.2 | 79.8 |
+| core (5a892bf) | 2 / 0.5 | 4 / 1 | 2.060 | 2.551 | 1.869 | 3.064 | 2.672 | 296.0 | 111.2 | 79.8 |
 | switches_1.25 | 2 / 0.625 | 4 / 1.25 | 1.958 | 2.637 | 1.787 | 3.119 | 2.638 | 309.6 | 124.2 | 78.8 |
 | switches_1.5 | 2 / 0.75 | 4 / 1.5 | 1.842 | 2.646 | 1.690 | 3.089 | 2.549 | 319.6 | 134.0 | 76.9 |
 | switches_2 | 2 / 1 | 4 / 2 | 1.629 | 2.564 | 1.508 | 2.931 | 2.337 | 334.1 | 148.4 | 72.8 |
@@ -117,7 +117,7 @@ ff_cold and at ss_hot (`signoff sim signoff/lo.toml tune`), and every row of the
 not measured there. The VDD currents above leave out the switching of the chain and of LO's and
 LOB's 30 fF loads, so they are not the figure of the 400 uA row.
 
-The full lo run on c5ee703 (`signoff run signoff/lo.toml -j 4`) gave:
+The full lo run on 5a892bf (`signoff run signoff/lo.toml -j 4`) gave:
 
 SIGNOFF FAIL (22 minutes on 4 cores). DRC, LVS and pex pass on all eight cells, with aquit_lo
 drawn with the core. Of the spec rows:
