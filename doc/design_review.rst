@@ -597,9 +597,9 @@ R6-2's comparison of two extractors comes with our own extraction.
        current.
      - Met: the ring core carries 2.8 to 3.5 fF of Magic's wiring a node, and the least ring
        current that meets both range conditions among the candidates is 101.9 uA at tt code
-       54 (2.364 GHz). With the plan's lines for the rest the block would draw 387 uA. The
-       drawn block draws 564.4 uA, and the supply_current row stays open on the chain's share
-       (R7-4).
+       54 (2.364 GHz), 102.8 uA as drawn now. With the plan's lines for the rest the block
+       would draw 388 uA. The drawn block draws 542.0 uA, and the supply_current row stays
+       open on the chain's share (R7-4).
    * - R6-5
      - high
      - A ring sized for its wiring would run at 3.5 GHz at ff_cold code 0 on the bare
@@ -648,7 +648,7 @@ table are from the review's own decks unless a run is named.
        corners and at 1.14 V, judged on skew as well as swing. This is chain work, and it
        follows the range analysis.
      - The tune bench's skew row on the extracted block.
-     - Open: 37.1 ps at ss_hot (run ring-core-2026-12-23), in signoff/pending.
+     - Open: 31.8 ps at ss_hot (run ring-core-2026-12-23), in signoff/pending.
    * - R7-2
      - high
      - The duty rows fail nominally: LO 41.53 % and LOB 57.34 % at ff_cold code 0. N3 is high
@@ -679,7 +679,7 @@ table are from the review's own decks unless a run is named.
        says whether 400 uA can stand, before more sizing.
      - The power bench and ``benches/ring_core.py`` on the extracted block (run
        ring-core-2026-12-23); the oscillator notes, section Range against current.
-     - Analysis in. The row stays open: 564.4 uA at tt code 53.
+     - Analysis in. The row stays open: 542.0 uA at tt code 55.
    * - R7-5
      - medium
      - The starving sources leave saturation. With one stage output held at 0.6 V, X3's
@@ -693,8 +693,9 @@ table are from the review's own decks unless a run is named.
        against range.
      - The headroom bench with the six starving sources and a stage output held at VDD/2;
        the pushing bench.
-     - Open: pushing 2.285 GHz/V at tt (run ring-core-2026-12-23). The headroom bench does
-       not judge the starving sources yet, a listed miss.
+     - Open: pushing 2.296 GHz/V at tt and 1.96 to 3.25 GHz/V at the other corners (run
+       ring-core-2026-12-23). The headroom bench does not judge the starving sources yet, a
+       listed miss.
    * - R7-6
      - medium
      - The step from code 0 to 1 at ff_cold is 9.0 MHz and from 1 to 2 9.2 MHz, against the
@@ -704,8 +705,8 @@ table are from the review's own decks unless a run is named.
        with both range conditions met, or record the plan's condition as unmet with its
        figures.
      - The tune bench's step row and carry_step_mc.
-     - Unmet plan condition, recorded: 9.40 MHz at sf, carry_step_mc 9.78 MHz at ff_cold
-       sample 2 (run ring-core-2026-12-23); the rows hold.
+     - Unmet plan condition, recorded: 8.5 MHz steady near code 0 and 9.82 MHz read at sf,
+       carry_step_mc 9.82 MHz at ff_cold sample 6 (run ring-core-2026-12-23); the rows hold.
    * - R7-7
      - medium
      - The ff trim code is now low. At ff with bcs resistors and 10.2 uA at 27 C the code for
@@ -715,8 +716,9 @@ table are from the review's own decks unless a run is named.
      - Draw the masters with more fingers at the same length, and re-centre so that the
        nominal ff code leaves room for the spread.
      - drift_mc at ff_cold with each sample's code.
-     - Open: see the oscillator notes, section Range against current, for the codes of run
-       ring-core-2026-12-23.
+     - Open: two of the ten ff_cold samples trim at code 0 and the tt code is 55 (run
+       ring-core-2026-12-23); the oscillator notes, section Range against current, give what a
+       re-centring would cost.
    * - R7-8
      - medium
      - With the MSB tap halved, f at ss_hot code 255 is 2.5504 GHz, 0.4 MHz above the row. The

@@ -795,18 +795,19 @@ steady step near code 0 is 8.5 MHz at sf and ff_cold. The plan asks for 8.0 MHz,
 
 The other rows on the extraction (run ring-core-2026-12-23):
 
-- drift and drift_mc hold: the nominal parts lie at 2.3XX to 2.3XX GHz at -20, 27 and 85 C, and
-  the ten ff_cold samples at 2.3XX to 2.3XX GHz. The samples took codes XX, so sample X
-  trims at code X, below the plan's 8 (design review R7-7).
-- The carry rows hold: 4.66 MHz at tt, and under mismatch XX to XX MHz, the largest at ff_cold
-  within 0.XX MHz of the 10 MHz row.
-- The supply current at the tt code for 2.36 GHz (code XX) is XXX.X uA against 400 uA, and the
-  crossing check agrees with the FFT within 0.XXX MHz.
+- drift and drift_mc hold: the nominal parts lie at 2.326 to 2.367 GHz at -20, 27 and 85 C, and
+  the ten ff_cold samples at 2.314 to 2.361 GHz, the worst 0.9 MHz inside the window. The
+  samples took codes 30, 0, 23, 53, 44, 0, 13, 32, 26 and 26, so two trim at code 0, below the
+  plan's 8 (design review R7-7). A sample at code 0 cannot be trimmed lower.
+- The carry rows hold: 4.63 MHz at tt, and under mismatch 2.57 to 9.82 MHz, the largest at
+  ff_cold sample 6, 0.18 MHz inside the 10 MHz row.
+- The supply current at the tt code for 2.36 GHz (code 55) is 542.0 uA against 400 uA, and the
+  crossing check agrees with the FFT within 0.105 MHz.
 - LO's duty falls to 42.16 % and LOB's rises to 58.04 % at ff_cold code 0, and the skew reaches
   31.8 ps at ss_hot, all in signoff/pending. The ring node N3 is high for 52 to 55 % of the
   period, and I1 moves A1 further with the code (design review R7-2). The splitter's LOB branch
   lags LO's (R7-1). These are the first stage's and the splitter's, which come next.
-- The stretch rows: start-up within 1 % after X.XX ns at tt; pushing X.XXX GHz/V at tt, and
+- The stretch rows: start-up within 1 % after 1.72 ns at tt; pushing 2.296 GHz/V at tt, and
   3.251, 1.962, 2.333 and 2.288 GHz/V at ss_hot, ff_cold, sf and fs (runs push-ss_hot and the
   like in run report ring-core-2026-12-23), against 1.0 GHz/V. The top of the range is set by
   the switches, whose drop follows VDD, since the starving sources leave saturation at
@@ -924,12 +925,14 @@ splitter are fed from 0 V sources of their own, so the VDD current comes apart b
      - 56, 2.366
      - 102.8
      - 35.3
-     - 345.2
+     - 350.5
      - 55.4
-     - 538.7
+     - 543.9
 
 The first six rows have I1 and the gate with their dummies on A1 and A, which Magic gives their
-nets' Metal1 area (R7-10), and the last one is the block as drawn now, without them. In every
+nets' Metal1 area (R7-10), and I2's PMOS at 1.715 um. The last one is the block as drawn now,
+without those dummies and with I2's PMOS at 2.14 um, which keeps LOB's duty at ss_hot code 255
+above 45 % once they are gone (47.58 % against 44.52 %). In every
 candidate the masters keep their size. Wider sources therefore raise the mirror ratio and the
 ring's current at every code, and wider switches load the ring nodes with more gate.
 
@@ -947,7 +950,7 @@ Three things follow from the table:
   ss, -20 C, both open since the current cuts). With the masters widened too, the DAC would
   have to give 1.1 times its current for the same ring current.
 
-The block as drawn now draws 536.8 uA at tt code XX (power bench, run ring-core-2026-12-23).
+The block as drawn now draws 542.0 uA at tt code 55 (power bench, run ring-core-2026-12-23).
 At the same point the plan's budget has these lines, and the extracted block these parts:
 
 .. list-table:: Supply current at the tt code for 2.36 GHz by part (uA)
@@ -958,10 +961,10 @@ At the same point the plan's budget has these lines, and the extracted block the
      - extracted block, as drawn (ring_core bench at code 56)
    * - LO and LOB loads, 2 x 30 fF x 1.2 V x 2.36 GHz
      - 170
-     - 170 (in the splitter's 345.2)
+     - 170 (in the splitter's 350.5)
    * - output inverters beyond their loads, splitter drivers
      - 16 + 35
-     - 175
+     - 180.5
    * - first stage and the loads on N1 and N2
      - 16
      - 35.3
@@ -973,13 +976,13 @@ At the same point the plan's budget has these lines, and the extracted block the
      - 55.4
    * - total
      - 365
-     - 538.7
+     - 543.9
 
 With the least ring current that meets both range conditions (102.8 uA) and the plan's lines
 for everything else, the block would draw 102.8 + 170 + 16 + 35 + 16 + 48 = 387.8 uA, 12 uA
 under the row. So range_high and supply_current can both stand, and neither is shown out of
-reach, provided the chain from A1 to the outputs draws at most 67 uA beyond the loads. Today it
-draws 210 uA (35.3 in I1 and the loads and 175 in the splitter). The splitter was widened here only
+reach, provided the chain from N3 to the outputs draws at most 67 uA beyond the loads. Today it
+draws 216 uA (35.3 in I1 and the loads and 180.5 in the splitter). The splitter was widened here only
 as far as LO's swing at ss_hot code 255 needed, and it still sets the skew and LOB's duty, so
 its current is the next step's lever, not the ring's.
 
@@ -987,8 +990,8 @@ That 67 uA is tight. The review of the core measured what the output inverters c
 their 30 fF loads as drawn: 8.3 fF for I2 and 9.8 fF for I3, 51 uA at 2.36 GHz against the plan's
 16 uA (R7-4). Their drains and LO's and LOB's own wiring (7.9 and 6.9 fF with the devices, run
 node-caps-final-2026-12-23) scale with the width that the swing at ss_hot needs. With that
-figure in place of the plan's line the least supply current is 422 uA, and 400 uA then holds
-only if the first stage, the splitter drivers and the DAC lines together come 22 uA under the
+figure in place of the plan's line the least supply current is 423 uA, and 400 uA then holds
+only if the first stage, the splitter drivers and the DAC lines together come 23 uA under the
 plan's. That is the question for the chain's step. The supply_current row stays open with
 536.8 uA.
 
@@ -1003,8 +1006,14 @@ traded against the range:
   2.45 to 2.36, which at ss_hot's exponent lowers f at code 255 at ss_hot by about 1.6 %, to
   2.60 GHz. Both conditions would then sit at their edge, with nothing left for the 1.3 MHz
   that the bench's reading of one code can add. No candidate was run with another base (R7-6);
-- every sample's trim code within 8 to 247: the ten ff_cold samples of drift_mc took codes XX,
-  so sample X lies at code X. The tt code is XX, where the plan asked for 74 or more (R7-7).
+- every sample's trim code within 8 to 247: the ten ff_cold samples of drift_mc took codes 30,
+  0, 23, 53, 44, 0, 13, 32, 26 and 26, so samples 2 and 6 lie at code 0. The nominal codes are 55
+  at tt, 23 at ff_cold and 29 at sf, where the plan asked for 74 or more at tt. Lifting every
+  sample above code 8 with a spread near 15 codes (R7-7) needs the nominal ff code near 40,
+  about 17 codes of current less at code 0. At ss_hot's exponent that costs f at code 255 at
+  ss_hot about 1.8 %, to 2.59 GHz, under the plan's 2.60. So this condition, the step and range
+  at the top pull against each other on the present DAC, and the spread itself (the single
+  master devices) is the lever that R7-7 names. No candidate was run for it (R7-7).
 
 Coupled-line structure
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1150,37 +1159,53 @@ design review of its own, round R4 in the design review notes. That review ran i
 three kinds of failure and lists what it did not examine (layout, the full sweep, the carry
 bench under mismatch, power-up with 62 units); its findings are open (see below).
 
-.. list-table:: The drawn chain (xschem/aquit_lo_out.sch and aquit_lo_inv; NMOS / PMOS widths in um, all 0.13 um long)
+.. list-table:: The drawn chain (xschem/aquit_lo_out.sch, aquit_lo_inv and aquit_lo_load; total NMOS / PMOS widths in um, all 0.13 um long)
    :header-rows: 1
 
    * - device
-     - width
+     - width, as drawn in the ring core
+     - width, first drawn
      - fingers a side
      - drives
-   * - I1, and the dummy loads
+   * - I1
+     - 0.52 / 1.16
      - 0.42 / 0.93
-     - one, dummy gates sharing the output
+     - one
      - I1B (node A1)
+   * - loads on N1 and N2
+     - 0.52 / 1.16, drain and source on the rail
+     - 0.42 / 0.93, inverters with open outputs
+     - one
+     - none
    * - I1B
+     - 1.96 / 3.72
      - 0.98 / 1.86
      - two
      - I2A and the gate (node A)
    * - I2A
      - 0.73 / 2.0
+     - 0.73 / 2.0
      - two
      - I2 (node AL)
    * - I2
+     - 1.76 / 4.28
      - 1.76 / 3.43
      - two
      - LOB, 30 fF
    * - gate (NMOS gate on VDD, PMOS on VSS)
-     - 0.7 / 0.9
-     - two, dummy gates on A
+     - 1.4 / 1.8
+     - 0.7 / 0.9, with dummies on A
+     - two
      - I3 (node AB)
    * - I3
+     - 2.6 / 4.8
      - 2.0 / 3.7
      - two
      - LO, 30 fF
+
+The chain was widened in the ring core only as far as LO's swing and LOB's duty at ss_hot
+code 255 needed on the extraction (run ring-core-2026-12-23); the runs of this section are on
+the first sizes.
 
 I1 and its dummies load every ring node more than the stand-in did, which slowed the ring and
 narrowed its range. The DAC reference diode went from 80 to 62 units, so the DAC current rose
