@@ -266,15 +266,12 @@ def short_form_codes(bits=8):
 
 
 # calibration
-def successive_approximation(measure, target, bits=8):
-    """(code, f) picked for target: from code 0 each bit from the MSB down is kept while f stays
-    at or below target, then whichever of that code and the next lands nearer. measure(code)
-    returns f; it is called bits + 1 times at most, and once per code."""
+def _search(measure, target, bits):
+    """Checked bits and target, the top code, and f by code, measured once per code."""
     bits = _count(bits, "bits")
     target = _number(target, "target")
     if not target > 0:
         raise MeasureError(f"target {target:g} is not positive")
-    top = 2**bits - 1
     found = {}
 
     def at(code):
@@ -283,6 +280,15 @@ def successive_approximation(measure, target, bits=8):
             if not found[code] > 0:
                 raise MeasureError(f"frequency at code {code} is not positive")
         return found[code]
+
+    return bits, target, 2**bits - 1, found, at
+
+
+def successive_approximation(measure, target, bits=8):
+    """(code, f) picked for target: from code 0 each bit from the MSB down is kept while f stays
+    at or below target, then whichever of that code and the next lands nearer. measure(code)
+    returns f; it is called bits + 1 times at most, and once per code."""
+    bits, target, top, found, at = _search(measure, target, bits)
 
     code = 0
     for bit in reversed(range(bits)):
@@ -306,19 +312,7 @@ def interpolated_search(measure, target, bits=8):
     between the nearest codes measured on either side of target, bisecting instead whenever a
     line fails to halve the span left. On a rising f it picks what successive_approximation
     picks, in fewer runs; measure(code) is called once per code."""
-    bits = _count(bits, "bits")
-    target = _number(target, "target")
-    if not target > 0:
-        raise MeasureError(f"target {target:g} is not positive")
-    top = 2**bits - 1
-    found = {}
-
-    def at(code):
-        if code not in found:
-            found[code] = _number(measure(code), f"frequency at code {code}")
-            if not found[code] > 0:
-                raise MeasureError(f"frequency at code {code} is not positive")
-        return found[code]
+    bits, target, top, found, at = _search(measure, target, bits)
 
     # low is the highest code known at or below target, high the lowest known above it; -1 and
     # top + 1 stand for the ends not yet measured
