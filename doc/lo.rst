@@ -938,9 +938,9 @@ ring's current at every code, and wider switches load the ring nodes with more g
 
 Three things follow from the table:
 
-- The ring current at 2.36 GHz grows with the switches' width: 99 uA with the first switches
-  (whose top at ss_hot misses the plan's 2.60 GHz and the row), 111 and 124 uA with 1.25 and 1.5
-  times wider ones.
+- The ring current near 2.36 GHz grows with the switches' width: 99 uA with the first switches
+  (at 2.41 GHz; their top at ss_hot misses the plan's 2.60 GHz and the row), 111 and 124 uA with
+  1.25 and 1.5 times wider ones.
 - Sources and switches 1.1 times wider meet both conditions with the least ring current,
   101.9 uA, because the larger mirror ratio buys the range with current rather than with gate
   on the ring nodes. At 1.05 times, f at code 255 at ss_hot falls to 2.584 GHz, below the plan's
@@ -981,19 +981,20 @@ At the same point the plan's budget has these lines, and the extracted block the
 With the least ring current that meets both range conditions (102.8 uA) and the plan's lines
 for everything else, the block would draw 102.8 + 170 + 16 + 35 + 16 + 48 = 387.8 uA, 12 uA
 under the row. So range_high and supply_current can both stand, and neither is shown out of
-reach, provided the chain from N3 to the outputs draws at most 67 uA beyond the loads. Today it
-draws 216 uA (35.3 in I1 and the loads and 180.5 in the splitter). The splitter was widened here only
+reach, provided the chain from N3 to the outputs draws at most 79 uA beyond the loads beside the
+plan's DAC line (the plan's own chain lines are 67 uA). Today it draws 216 uA (35.3 in I1 and
+the loads and 180.5 in the splitter). The splitter was widened here only
 as far as LO's swing at ss_hot code 255 needed, and it still sets the skew and LOB's duty, so
 its current is the next step's lever, not the ring's.
 
-That 67 uA is tight. The review of the core measured what the output inverters charge beyond
+That is tight. The review of the core measured what the output inverters charge beyond
 their 30 fF loads as drawn: 8.3 fF for I2 and 9.8 fF for I3, 51 uA at 2.36 GHz against the plan's
 16 uA (R7-4). Their drains and LO's and LOB's own wiring (7.9 and 6.9 fF with the devices, run
 node-caps-final-2026-12-23) scale with the width that the swing at ss_hot needs. With that
 figure in place of the plan's line the least supply current is 423 uA, and 400 uA then holds
 only if the first stage, the splitter drivers and the DAC lines together come 23 uA under the
 plan's. That is the question for the chain's step. The supply_current row stays open with
-536.8 uA.
+542.0 uA.
 
 The plan's two other conditions of this step are missed, and both are recorded rather than
 traded against the range:
