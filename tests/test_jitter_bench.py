@@ -334,7 +334,7 @@ def test_switching_point_noise_against_an_edge(tmp_path, rail):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The trim, the static stage, and three transients of 30 periods: as the bench runs it, with each source's
+    """The trim, the static stage, and three transients of 15 periods: as the bench runs it, with each source's
     power doubled, and without noise."""
     root = tmp_path_factory.mktemp("jitter")
     header = drift_study.header(root, "tt", "typ", 27, 10e-6, 1.2, 0)
@@ -344,7 +344,7 @@ def runs(tmp_path_factory):
     def one(name, power):
         folder = root / name
         folder.mkdir()
-        return jitter.transient(folder, header, NETLIST, code, f, 1.2, 10e-6, density * power, "v(lo)", periods=30)
+        return jitter.transient(folder, header, NETLIST, code, f, 1.2, 10e-6, density * power, "v(lo)", periods=15)
 
     with ThreadPoolExecutor(3) as pool:
         found = dict(zip(("bench", "doubled", "quiet"),

@@ -124,9 +124,10 @@ let settle = 6n
 * to 1 MHz of noise. A probe run at the first code sizes it.
 let fine = 10p
 
-* the probe, at a coarse step, allows 13 periods at 0.5 GHz, since the extracted ring runs below the
-* schematic; every code then allows 13 at 85 % of the previous code's frequency
-let stop = settle + 13 / 0.5e9
+* the probe, at a coarse step, allows 13 periods at 1 GHz, below the slowest corner of the ring core
+* (1.75 GHz), so a slower ring fails here; every code then allows 13 periods of the code before
+* it, since f rises with the code, and 11 rises are measured
+let stop = settle + 13 / 1e9
 let freq = codes * 0
 let code = codes[0]
 foreach bit 0 1 2 3 4 5 6 7
@@ -149,7 +150,7 @@ let step = 1 / (50 * 0.85 * freq[0])
 if step < fine
   let step = fine
 end
-let stop = settle + 13 / (0.85 * freq[0])
+let stop = settle + 13 / freq[0]
 let index = 0
 while index < length(codes)
   let code = codes[index]
@@ -161,8 +162,8 @@ while index < length(codes)
   let stop = step * ceil(stop / step)
   tran 2p $&stop 0 $&step
 
-  * 10 periods at I1's output, crossings at VDD/2. The stand-in output chain cannot swing
-  * 30 fF fully at ss_hot, so LO itself is measured once the real chain exists.
+  * 10 periods at I1's output, crossings at VDD/2; the carry rows need f alone, and A1 runs
+  * at the ring's own frequency
   let t_first = 0
   let t_last = 0
   meas tran t_first when v(xdut.a1)=$&half rise=1 td=$&settle
@@ -178,7 +179,7 @@ while index < length(codes)
     echo f_probe_code0_ghz = $&f_probe_code0_ghz
   end
   destroy all
-  let stop = settle + 13 / (0.85 * freq[index])
+  let stop = settle + 13 / freq[index]
   let index = index + 1
 end
 

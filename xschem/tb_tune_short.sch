@@ -125,9 +125,10 @@ let settle = 6n
 * to 1 MHz of noise. A probe run at the first code sizes it.
 let fine = 10p
 
-* the probe, at a coarse step, allows 13 periods at 0.5 GHz, since the extracted ring runs below the
-* schematic; every code then allows 13 at 85 % of the previous code's frequency
-let stop = settle + 13 / 0.5e9
+* the probe, at a coarse step, allows 13 periods at 1 GHz, below the slowest corner of the ring core
+* (1.75 GHz), so a slower ring fails here; every code then allows 14 periods of the code before
+* it, since f rises with the code, which holds the 10 periods of duty and skew after LO's second rise
+let stop = settle + 13 / 1e9
 let freq = codes * 0
 let code = codes[0]
 foreach bit 0 1 2 3 4 5 6 7
@@ -150,7 +151,7 @@ let step = 1 / (50 * 0.85 * freq[0])
 if step < fine
   let step = fine
 end
-let stop = settle + 13 / (0.85 * freq[0])
+let stop = settle + 14 / freq[0]
 let index = 0
 while index < length(codes)
   let code = codes[index]
@@ -197,7 +198,7 @@ while index < length(codes)
   setscale t_window
   wrdata tune_wave_\{$&code\}.txt lo_window lob_window
   destroy all
-  let stop = settle + 13 / (0.85 * freq[index])
+  let stop = settle + 14 / freq[index]
   let index = index + 1
 end
 
