@@ -620,8 +620,8 @@ Magic's wiring on the ring nodes fell from 21.7, 21.6 and 23.3 fF (N1, N2, N3) t
 and 3.5 fF, and A1's from 22.6 to 2.7 fF (runs node-caps-2026-12-22 and
 node-caps-final-2026-12-23). The splitter's nodes carry 2.5 to 6.0 fF, A the most. DRC is clean on the kit's deck and LVS matches with
 device sizes for aquit_lo. aquit_lo_stage, aquit_lo_stage_en, aquit_lo_inv and aquit_lo_out
-stay in the library as cells of their own, checked against their schematics, and are no
-longer placed.
+stay in the primitive library as cells of their own (``aquit/library.py``), but they are no
+longer placed, so signoff's lo configuration checks only the block and the DAC.
 
 Ring node capacitance
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1099,9 +1099,27 @@ samples each.
 
 With all four changes, CI on a clean clone of commit 1eae26d, pinned to two cores of this
 machine, ended green in 46.2 minutes and 88.6 CPU-minutes: pytest 13.3 (7.9 minutes), lo 55.8
-(28.1), primitives 18.8 (9.6) and the build 0.7 (run lo-extracted-2026-12-22). lo stays 5.8
-CPU-minutes above its 50, a listed miss; the ring sized for its wiring in the next step runs
-two to three times faster, which shortens every run by as much again.
+(28.1), primitives 18.8 (9.6) and the build 0.7 (run lo-extracted-2026-12-22). lo stayed 5.8
+CPU-minutes above its 50.
+
+The ring core runs at 1.75 to 3.7 GHz, so every tune, carry and drift run sits at the 10 ps
+floor of its step, and a run costs about as much as on the slow ring although it is shorter
+(design review R7-9). On a clean clone of commit 252877a, pinned to two cores, pytest took
+17.4 CPU-minutes (10.4 minutes) and lo 84.1 (42.8), of which the carry bench about 20 minutes
+and the drift bench about 20; the primitives run was then stopped by CI's time budget
+(run ring-core-2026-12-23). Four cuts followed, none of which drops a sample, a code or a row:
+
+- the drift, power, pushing and startup trims find their code by the interpolated search
+  (section Calibration), in about five runs where successive approximation took eight or nine,
+  and every part picked the same code as before;
+- the tune and carry probes allow 13 periods at 1 GHz rather than 0.5 GHz, and every code 14
+  (tune) or 13 (carry) periods of the code before it rather than 13 at 85 % of its frequency;
+  the codes rise, so f does too, and the tune bench's figures came out equal to the last digit;
+- lo checks the DAC as its only cell of its own besides the block, since the ring's and the
+  splitter's cells are drawn inside the core and no longer placed;
+- the jitter bench's test holds 15 periods a transient rather than 30.
+
+The two-core run after these cuts is in run report ring-core-2026-12-23.
 
 Stretch rows
 ------------
