@@ -309,9 +309,10 @@ def successive_approximation(measure, target, bits=8):
 def interpolated_search(measure, target, bits=8):
     """(code, f) nearest target for an f that rises with the code, by the calls that
     successive_approximation makes first (the MSB, then the next bit) and then straight lines
-    between the nearest codes measured on either side of target, bisecting instead whenever a
-    line fails to halve the span left. On a rising f it picks what successive_approximation
-    picks, in fewer runs; measure(code) is called once per code."""
+    through the two codes measured nearest target, with a bisection after three lines in a row
+    that fail to halve the span left. On a rising f it picks what successive_approximation
+    picks, in fewer runs; measure(code) is called once per code, and every call lies inside the
+    span, so the search always ends."""
     bits, target, top, found, at = _search(measure, target, bits)
 
     # low is the highest code known at or below target, high the lowest known above it; -1 and

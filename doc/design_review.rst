@@ -559,8 +559,8 @@ R6-2's comparison of two extractors comes with our own extraction.
      - ``aquit.netlist_check`` fails on a subcircuit that holds wiring capacitors beside a kit
        MOS without pre_layout=0; ``make extracted`` runs it on the netlist that the benches
        simulate, and ``tests/test_netlist_check.py`` holds its cases.
-     - Met: the merged extraction of aquit_lo holds 226 kit MOS beside its wiring, none
-       pre-layout (run lo-extracted-2026-12-22).
+     - Met: the merged extraction of aquit_lo holds 216 kit MOS beside its wiring, none
+       pre-layout (runs lo-extracted-2026-12-22 and ring-core-2026-12-23).
    * - R6-2
      - high
      - Magic gives 228 aF/um between Metal2 lines at 0.21 um where a field solve of the kit's
@@ -581,8 +581,9 @@ R6-2's comparison of two extractors comes with our own extraction.
        no sum of leaf extractions.
      - signoff's DRC, LVS and extraction of aquit_lo in ``signoff/lo.toml``; the node
        capacitance by part from that extraction (``benches/node_caps.py``).
-     - Met: aquit_lo passes DRC and LVS, and each ring node carries 21.5 to 24.1 fF of Magic's
-       wiring on the whole block (runs lo-extracted-2026-12-22 and node-caps-2026-12-22).
+     - Met: aquit_lo passes DRC and LVS. Each ring node carried 21.5 to 24.1 fF of Magic's
+       wiring on the first layout and carries 2.8 to 3.5 fF in the ring core (runs
+       node-caps-2026-12-22 and node-caps-final-2026-12-23).
    * - R6-4
      - high
      - With 4 fF of wiring a node and the ring 1.5 times wider, a stand-in reached 2.796 GHz at

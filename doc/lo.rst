@@ -741,8 +741,8 @@ Every lo row runs on the extracted block. signoff asks Magic for the block's ext
 and size into instances of at most 8, as the schematic groups the DAC taps, and drops
 devices whose four terminals share one net. The wiring capacitors stay as Magic wrote them,
 and ``aquit/netlist_check.py`` refuses a netlist that holds wiring beside a device with the
-kit's pre-layout allowance (design review R6-1). The merged netlist has 226 instances for
-Magic's 857 devices.
+kit's pre-layout allowance (design review R6-1). The merged netlist has 217 instances for
+Magic's 813 devices.
 
 .. list-table:: Short-form tune bench on the extracted block (run ring-core-2026-12-23)
    :header-rows: 1

@@ -14,6 +14,8 @@ makes it, with parallel units merged (`make extracted`).
 | 616ce79, 47e5f82 | I1 and the gate without dummies on A1 and A |
 | 8b2ae14 | I2's PMOS 2.14 um |
 | cbe4e39 | the drift and power trims by interpolated search |
+| 0833d59 | tune and carry windows for the ring core; lo checks the block and the DAC only; the jitter test's transients at 15 periods |
+| 2c330bd | CI's time guard at 57 minutes |
 
 ## Commands
 
@@ -75,6 +77,7 @@ copies are not committed.
 | lo-r2 | 47e5f82 | FAIL | 16.2 min | 89.6 min | duty_lob_low 44.52 % at ss_hot, a row met before |
 | lo-r3 | 8b2ae14 | OPEN | 20.6 min | 114.4 min | pytest and node_caps ran beside it |
 | lo-r4 | cbe4e39 | OPEN | 18.5 min | 89.3 min | on six cores, with CI pinned to the other two |
+| lo-r5 | 0833d59 | OPEN | 18.2 min | 86.5 min | on five cores, beside one pytest file; every figure of the table equal to lo-r4's |
 
 Rows of lo-r4, which equal lo-r3's to the printed digit:
 
