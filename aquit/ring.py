@@ -362,7 +362,6 @@ def ring_core(kit="ihp-sg13g2", wn=(2.2, 0.55), wp=(4.4, 1.1), w_pull=0.6, inv=(
             row.stub(placed, 1)
         gate = strips["TG"]
         row.stub(gate, 0)
-        row.stub(gate, 1)
         u = max(g.w for g in gate.gates) + 250
         for index in (0, 2):
             column = gate.columns[index]
