@@ -26,7 +26,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 BENCH_NETLISTS = $(BENCHES:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all venv gds netlist layout extracted signoff test clean
+.PHONY: all venv gds netlist layout extracted signoff test test-inputs clean
 .DELETE_ON_ERROR:
 
 all: layout signoff
@@ -39,9 +39,14 @@ venv: .venv/.stamp
 	.venv/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# layout
-gds: venv
+# layout, drawn again only when a generator changes
+GDS_STAMP = build/gds/.stamp
+
+gds: $(GDS_STAMP)
+
+$(GDS_STAMP): .venv/.stamp $(wildcard aquit/*.py)
 	$(PY) -m aquit.build --out build/gds
+	touch $@
 
 # schematics
 netlist: $(NETLISTS) $(BENCH_NETLISTS)
@@ -65,7 +70,7 @@ EXTRACTED = build/extracted/aquit_lo.merged.spice
 
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): layout
+$(EXTRACTED): $(GDS_STAMP) build/netlist/aquit_lo.spice signoff/lo.toml aquit/merge.py aquit/netlist_check.py
 	@mkdir -p build/extracted
 	signoff extract signoff/lo.toml aquit_lo -D merged=
 	$(PY) -m aquit.merge build/extracted/aquit_lo.spice $@
@@ -85,8 +90,10 @@ signoff: layout extracted
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed" >&2; exit 1; fi
 
-test: venv netlist extracted
+test: test-inputs
 	$(PY) -m pytest -q tests
+
+test-inputs: .venv/.stamp $(NETLISTS) $(BENCH_NETLISTS) $(EXTRACTED)
 
 clean:
 	rm -rf build simulations xschem/simulations .pytest_cache
