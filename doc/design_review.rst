@@ -106,7 +106,9 @@ Order of work).
        with 10 ps steps, 102 with the tune and carry steps sized from the probe, and 55.8 in
        CI with the drift runs sized too, the short form cut to 25 codes and the power bench
        refusing a slow ring after one run; the whole CI run ended in 46.2 minutes on two
-       cores (run lo-extracted-2026-12-22). Open: lo stays 5.8 CPU-minutes above its 50.
+       cores (run lo-extracted-2026-12-22). With the ring core every run sits at the 10 ps
+       floor; after the cuts of run ring-core-2026-12-23 lo takes 71.6 CPU-minutes and CI
+       52.5 minutes on two cores. Open: lo stays 21.6 CPU-minutes above its 50.
    * - DR-5
      - medium
      - At 2.36 GHz the ring and masters of the stand-ins draw 119 to 138 uA, against
@@ -737,7 +739,8 @@ table are from the review's own decks unless a run is named.
      - Measure lo on two cores before more benches are added, and take cuts that drop no
        sample or row.
      - CPU-minutes of lo in a CI run.
-     - See the oscillator notes, section CPU budget (run ring-core-2026-12-23).
+     - Open: lo 71.6 CPU-minutes against 50; CI green in 52.5 minutes on two cores (run
+       ring-core-2026-12-23, oscillator notes, section CPU budget).
    * - R7-10
      - low
      - Magic gives the dummy on node A, whose drain and source are both A, a source area of

@@ -1119,7 +1119,13 @@ and the drift bench about 20; the primitives run was then stopped by CI's time b
   splitter's cells are drawn inside the core and no longer placed;
 - the jitter bench's test holds 15 periods a transient rather than 30.
 
-The two-core run after these cuts is in run report ring-core-2026-12-23.
+CI also runs pytest beside the signoff runs, since neither fills two cores alone, and the
+layout is drawn and extracted again only when its sources change, so that make test never
+rewrites a netlist that a signoff run reads. On a clean clone of commit dffe0fd pinned to two
+cores, CI ended green in 52.5 minutes and 101.8 CPU-minutes: pytest 12.2 (13.1 minutes beside
+lo), lo 71.6 (42.5), primitives 17.9 (9.1) and the build 0.8 (run ring-core-2026-12-23). lo
+stays 21.6 CPU-minutes above the plan's 50, a listed miss, and the whole run 7.5 minutes inside
+the hour.
 
 Stretch rows
 ------------

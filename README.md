@@ -39,8 +39,8 @@ release:
 
 CI prints the CPU-minutes of every step at the end; the plan's budget is 100 for the whole
 run and 50 for lo, so that CI ends within 60 minutes on two cores. Run
-lo-extracted-2026-12-22 took 88.6 CPU-minutes, 55.8 of them for lo, and 46.2 minutes on two
-cores.
+ring-core-2026-12-23 took 101.8 CPU-minutes, 71.6 of them for lo, and 52.5 minutes on two
+cores, with pytest beside the signoff runs.
 
 ## Tools
 

@@ -120,6 +120,18 @@ drift_mc: 30, 0, 23, 53, 44, 0, 13, 32, 26 and 26. With the interpolated search 
 took five transients (ff_cold sample 1: codes 128, 64, 24, 30, 31) where successive
 approximation took eight, and every part picked the code it picked in lo-r3.
 
+## CI on two cores
+
+`.ci/run` on clean clones with an empty HOME, pinned with `taskset -c 0,1`:
+
+| commit | result | wall | CPU-minutes (wall) |
+|---|---|---|---|
+| 252877a | stopped by the 55-minute guard in the primitives run | 55.0 min | pytest 17.4 (10.4), lo 84.1 (42.8) |
+| 2c330bd | stopped by the 57-minute guard in the primitives run; another CI ran on cores 2 to 7 for its first half | about 57 min | not printed |
+| dffe0fd | green, both configurations SIGNOFF OPEN | 52.5 min | pytest 12.2 (13.1, beside lo), lo 71.6 (42.5), primitives 17.9 (9.1), build 0.8 |
+
+The same tree as 2c330bd ran green on cores 2 to 7 in 29.3 minutes.
+
 ## Pushing at the five corners
 
 | corner | code | GHz/V | run |
