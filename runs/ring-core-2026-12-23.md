@@ -127,7 +127,7 @@ approximation took eight, and every part picked the code it picked in lo-r3.
 | commit | result | wall | CPU-minutes (wall) |
 |---|---|---|---|
 | 252877a | stopped by the 55-minute guard in the primitives run | 55.0 min | pytest 17.4 (10.4), lo 84.1 (42.8) |
-| 2c330bd | stopped by the 57-minute guard in the primitives run; another CI ran on cores 2 to 7 for its first half | about 57 min | not printed |
+| 2c330bd | lo SIGNOFF OPEN after 40.5 minutes; the run was stopped in the primitives run at 52 minutes, since it could no longer end inside the guard, and another CI had run on cores 2 to 7 for its first half | 52 min | not printed |
 | dffe0fd | green, both configurations SIGNOFF OPEN | 52.5 min | pytest 12.2 (13.1, beside lo), lo 71.6 (42.5), primitives 17.9 (9.1), build 0.8 |
 
 The same tree as 2c330bd ran green on cores 2 to 7 in 29.3 minutes.
