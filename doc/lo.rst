@@ -366,14 +366,16 @@ other, so the share of IREF cannot buy more margin at one end without losing it 
 other; a reference whose temperature slope is curved, or less mismatch in the drift's
 sources, is what is left.
 
-Every sample's 27 C code stays well inside 8 to 247, so no part is pinned at an end of the
-range: over ten samples the codes run from 68 to 146 at tt, 118 to 211 at ss with wcs
-resistors, 35 to 108 at sf, 22 to 95 at ff_cold and 58 to 145 at ff with wcs resistors
-(``benches/drift_study.py drift --samples 10`` at each, run drift-study-cuts-2026-12-22;
-ff_cold from run lo-cuts-2026-12-22). The same samples stay within 32.3 MHz of the target at
-tt and 35.9 MHz at sf, but one sample at ss ends 44.3 MHz low at 85 C, 0.7 MHz inside the
-window. The drift_mc row holds mismatch only at ff_cold, so this is a listed weakness: the
-ss and fs hot end is the side that the cuts and the variants have left tightest.
+On the extracted block two of ten ff_cold samples trim at code 0, the bottom of the range,
+where a part cannot be trimmed lower (run ring-core-2026-12-23, section After extraction). The
+codes that follow are from the schematic with the stand-in chain: over ten samples they run
+from 68 to 146 at tt, 118 to 211 at ss with wcs resistors, 35 to 108 at sf, 22 to 95 at ff_cold
+and 58 to 145 at ff with wcs resistors (``benches/drift_study.py drift --samples 10`` at each,
+schematic run drift-study-cuts-2026-12-22; ff_cold from schematic run lo-cuts-2026-12-22). In
+those schematic runs the samples stay within 32.3 MHz of the target at tt and 35.9 MHz at sf,
+but one sample at ss ends 44.3 MHz low at 85 C, 0.7 MHz inside the window. The drift_mc row
+holds mismatch only at ff_cold, so the ss and fs hot end under mismatch is not judged by
+signoff; on those schematic runs it was the side that the cuts and the variants left tightest.
 
 With the drawn output chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
