@@ -374,8 +374,9 @@ and 58 to 145 at ff with wcs resistors (``benches/drift_study.py drift --samples
 schematic run drift-study-cuts-2026-12-22; ff_cold from schematic run lo-cuts-2026-12-22). In
 those schematic runs the samples stay within 32.3 MHz of the target at tt and 35.9 MHz at sf,
 but one sample at ss ends 44.3 MHz low at 85 C, 0.7 MHz inside the window. The drift_mc row
-holds mismatch only at ff_cold, so the ss and fs hot end under mismatch is not judged by
-signoff; on those schematic runs it was the side that the cuts and the variants left tightest.
+holds mismatch only at ff_cold, so signoff does not judge mismatch at the ss and fs hot end;
+in those schematic runs the hot end at ss and fs was the side that the cuts and the variants
+left tightest.
 
 With the drawn output chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
